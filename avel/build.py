@@ -1,0 +1,46 @@
+# ==============================================================================
+# build.py    build layouts, LEF and symbols into build/
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from avel.cells import CELLS
+
+
+def build(names, out):
+    from avel.lef import write_lef
+    from avel.symbol import write_symbol
+
+    for name in names:
+        device = CELLS[name]()
+        device.drawing.close()
+        gds = out / "gds" / f"{name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        device.drawing.write(gds)
+        lef = out / "lef" / f"{name}.lef"
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        write_lef(gds, name, lef)
+        symbol = out / "symbols" / f"{name}.sym"
+        symbol.parent.mkdir(parents=True, exist_ok=True)
+        write_symbol(Path("cells") / f"{name}.spice", name, symbol)
+        print(f"built {name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build AVEL layouts, LEF and symbols")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="output folder")
+    args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        print(f"unknown cell: {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    build(names, Path(args.out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

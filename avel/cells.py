@@ -1,0 +1,52 @@
+# ==============================================================================
+# cells.py    signed-off cells of the primitive library
+# ==============================================================================
+
+from avel import tech
+from avel.draw import Drawing
+from avel.fet import device_lines, fet
+from avel.guardring import WIDTH, guardring
+
+R = tech.RULES
+RING_GAP = 0.145
+
+
+def avel_fet_n():
+    return fet("avel_fet_n", "nfet_01v8", 0.42, 0.15, nf=2)
+
+
+def avel_fet_p():
+    return fet("avel_fet_p", "pfet_01v8", 2.0, 0.5, nf=8, dummies=True)
+
+
+def avel_fet_nlvt():
+    return fet("avel_fet_nlvt", "nfet_01v8_lvt", 1.0, 0.5, nf=4, dummies=True)
+
+
+def avel_ring_n():
+    """nfet_01v8_lvt of four fingers in a p+ ring, the input pair's form."""
+    drawing = Drawing("avel_ring_n")
+    device = fet("avel_ring_n", "nfet_01v8_lvt", 2.0, 0.5, nf=4, dummies=True, drawing=drawing)
+    # the ring's p+ implant keeps the implant spacing from the device's own tap implant
+    inside = drawing.bbox()
+    implants = drawing.bbox(["nsdm", "psdm"])
+    margin = R["implant_space"] + R["implant_encl_diff"]
+    opening = (min(inside.left - RING_GAP, implants.left - margin),
+               min(inside.bottom - RING_GAP, implants.bottom - margin),
+               max(inside.right + RING_GAP, implants.right + margin),
+               max(inside.top + RING_GAP, implants.top + margin))
+    ring = guardring(drawing, opening, kind="p", net="B")
+    # B rail runs out to both sides of the ring
+    _, (_, b_y0, _, b_y1) = drawing.ports["B"]
+    x0, _, x1, _ = ring.inner
+    inset = (WIDTH - 0.23) / 2
+    drawing.box("met1", x0 - WIDTH + inset, b_y0, x1 + WIDTH - inset, b_y1)
+    return device
+
+
+CELLS = {
+    "avel_fet_n": avel_fet_n,
+    "avel_fet_p": avel_fet_p,
+    "avel_fet_nlvt": avel_fet_nlvt,
+    "avel_ring_n": avel_ring_n,
+}

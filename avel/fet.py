@@ -1,0 +1,265 @@
+# ==============================================================================
+# fet.py    multi-finger MOSFET with dummies and tap strip
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from avel import tech
+from avel.draw import Drawing, contacts_column, contacts_row, spread
+
+R = tech.RULES
+
+# ---- fixed pitches -----------------------------------------------------------
+
+SD = 0.29                         # contacted source or drain between gates
+END = 0.29                        # contacted diffusion beyond the outer gate
+STACK_MARGIN = 0.06               # diffusion beyond the licon stack, each end
+COLUMN_METAL = 0.26               # met1 and met2 stripe over a column
+BUS = 0.26                        # height of the S, D and G busses
+BUS_MIN_LENGTH = 0.40
+TAP_HEIGHT = tech.snap(R["licon"] + 2 * R["tap_encl_licon_one"])
+
+
+@dataclass
+class Fet:
+    """What the fet primitive drew: the cell, its netlist and its geometry."""
+
+    drawing: Drawing
+    device: str
+    w: float
+    l: float
+    nf: int
+    dummies: bool
+    ports: list
+    spice: str
+    columns: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    dummy_gates: list = field(default_factory=list)
+    tap_box: tuple = ()
+
+    @property
+    def cell(self):
+        return self.drawing.cell
+
+
+def check_size(device, w, l, nf, kit=tech.KIT):
+    tech.check_kit(kit)
+    if device not in tech.DEVICES:
+        raise tech.KitError(f"device '{device}' is not one of {', '.join(tech.DEVICES)}")
+    limits = tech.DEVICES[device]
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise tech.KitError(f"finger count {nf!r} must be a whole number of at least 1")
+    if w < limits["w_min"] - 1e-9:
+        raise tech.KitError(f"{device}: W per finger {w} um is under the kit's minimum {limits['w_min']} um")
+    if l < limits["l_min"] - 1e-9:
+        raise tech.KitError(f"{device}: L {l} um is under the kit's minimum {limits['l_min']} um")
+    if w > tech.W_MAX or l > tech.L_MAX:
+        raise tech.KitError(f"{device}: W {w} um or L {l} um is over the kit's largest bin")
+    if abs(tech.snap(w) - w) > 1e-9 or abs(tech.snap(l) - l) > 1e-9:
+        raise tech.KitError(f"{device}: W {w} um and L {l} um must lie on the {tech.GRID} um grid")
+
+
+def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
+    """Draw a MOSFET of nf fingers of width w and length l, ports D G S B.
+
+    Even columns are sources and odd ones drains. Sources run down on met1 to
+    the S bus, drains climb on met2 to the D bus above the gate bus, and the
+    tap strip below carries B. Dummies are separate diffusion islands at both
+    ends with gate, source and drain on B.
+    """
+    check_size(device, w, l, nf, kit)
+    spec = tech.DEVICES[device]
+    ptype = spec["type"] == "p"
+    d = drawing or Drawing(name)
+    pitch = tech.snap(l + SD)
+
+    # ---- diffusion and fingers -------------------------------------------
+    length = tech.snap(nf * l + (nf - 1) * SD + 2 * END)
+    columns = [tech.snap(END - SD / 2 + i * pitch) for i in range(nf + 1)]
+    columns[0] = tech.snap(END / 2)
+    columns[nf] = tech.snap(length - END / 2)
+    gates = [(tech.snap(END + i * pitch), tech.snap(END + i * pitch + l)) for i in range(nf)]
+    d.box("diff", 0, 0, length, w)
+
+    islands = [(0.0, length)]
+    dummy_gates = []
+    if dummies:
+        island = tech.snap(2 * END + l)
+        left = (tech.snap(-R["diff_space"] - island), tech.snap(-R["diff_space"]))
+        right = (tech.snap(length + R["diff_space"]), tech.snap(length + R["diff_space"] + island))
+        for x0, x1 in (left, right):
+            d.box("diff", x0, 0, x1, w)
+            dummy_gates.append((tech.snap(x0 + END), tech.snap(x0 + END + l)))
+            islands.append((x0, x1))
+    xmin = min(x0 for x0, _ in islands)
+    xmax = max(x1 for _, x1 in islands)
+
+    # ---- gate bus above the diffusion --------------------------------------
+    # poly contacts keep the p+ spacing for both types, so the two look alike
+    con_y0 = tech.snap(w + R["polycon_space_pdiff"])
+    con_y1 = tech.snap(con_y0 + R["licon"])
+    con_y = (con_y0 + con_y1) / 2
+    bar_y0 = tech.snap(con_y0 - R["poly_encl_licon"])
+    bar_y1 = tech.snap(con_y1 + R["poly_encl_licon"])
+    gate_centres = [tech.snap((a + b) / 2) for a, b in gates]
+    half = R["licon"] / 2
+    bar_x0 = tech.snap(min(gate_centres[0] - half - R["poly_encl_licon_one"], gates[0][0]))
+    bar_x1 = tech.snap(max(gate_centres[-1] + half + R["poly_encl_licon_one"], gates[-1][1]))
+    poly_bottom = -R["poly_ext_diff"]
+    for x0, x1 in gates:
+        d.box("poly", x0, poly_bottom, x1, bar_y1)
+    d.box("poly", bar_x0, bar_y0, bar_x1, bar_y1)
+    for x in gate_centres:
+        d.square("licon", x, con_y, R["licon"])
+        d.square("mcon", x, con_y, R["mcon"])
+    li_x0 = tech.snap(gate_centres[0] - half - R["li_encl_licon_one"])
+    li_x1 = tech.snap(gate_centres[-1] + half + R["li_encl_licon_one"])
+    d.box("li", li_x0, con_y0, li_x1, con_y1)
+    g_y0 = tech.snap(con_y0 - R["met1_encl_mcon"])
+    g_y1 = tech.snap(con_y1 + R["met1_encl_mcon"])
+    g_x0, g_x1 = li_x0, li_x1
+    if g_x1 - g_x0 < BUS_MIN_LENGTH:
+        mid = (g_x0 + g_x1) / 2
+        g_x0, g_x1 = tech.snap(mid - BUS_MIN_LENGTH / 2), tech.snap(mid + BUS_MIN_LENGTH / 2)
+    d.box("met1", g_x0, g_y0, g_x1, g_y1)
+    npc_box = [tech.snap(con_y0 - R["npc_encl_polycon"]), tech.snap(con_y1 + R["npc_encl_polycon"])]
+
+    # ---- source and drain columns ------------------------------------------
+    stack_y0 = STACK_MARGIN
+    stack_y1 = tech.snap(w - STACK_MARGIN)
+    if stack_y1 - stack_y0 < R["licon"]:
+        stack_y0 = tech.snap((w - R["licon"]) / 2)
+        stack_y1 = tech.snap(stack_y0 + R["licon"])
+    half_metal = COLUMN_METAL / 2
+
+    def column(x):
+        ys = contacts_column(d, "licon", x, stack_y0, stack_y1, R["licon"], R["licon_space"])
+        top, bottom = ys[-1] + half, ys[0] - half
+        d.box("li", x - half, bottom - R["li_encl_licon_one"], x + half, top + R["li_encl_licon_one"])
+        return bottom, top
+
+    s_reach = []
+    d_reach = []
+    drain_bottoms = []
+    for index, x in enumerate(columns):
+        bottom, top = column(x)
+        mys = contacts_column(d, "mcon", x, bottom, top, R["mcon"], R["mcon_space"])
+        m_lo = mys[0] - half - R["met1_encl_mcon_one"]
+        m_hi = mys[-1] + half + R["met1_encl_mcon_one"]
+        if index % 2 == 0:
+            s_reach.append((x, m_lo, m_hi))
+        else:
+            vys = contacts_column(d, "via", x, bottom, top, R["via"], R["via_space"])
+            m_lo = min(m_lo, vys[0] - R["via"] / 2 - R["met1_encl_via_one"])
+            m_hi = max(m_hi, vys[-1] + R["via"] / 2 + R["met1_encl_via_one"])
+            d.box("met1", x - half_metal, m_lo, x + half_metal, m_hi)
+            d_reach.append((x, vys[0] - R["via"] / 2 - R["met2_encl_via_one"]))
+            drain_bottoms.append(m_lo)
+
+    # ---- source bus below ---------------------------------------------------
+    s_y1 = tech.snap(min(drain_bottoms + [0.0]) - R["met1_space"])
+    s_y0 = tech.snap(s_y1 - BUS)
+    for x, m_lo, m_hi in s_reach:
+        d.box("met1", x - half_metal, s_y0, x + half_metal, m_hi)
+    s_x0 = tech.snap(s_reach[0][0] - half_metal)
+    s_x1 = tech.snap(s_reach[-1][0] + half_metal)
+    if s_x1 - s_x0 < BUS_MIN_LENGTH:
+        s_x1 = tech.snap(s_x0 + BUS_MIN_LENGTH)
+    d.box("met1", s_x0, s_y0, s_x1, s_y1)
+
+    # ---- drain bus above the gate bus ---------------------------------------
+    d_y0 = tech.snap(max(g_y1, bar_y1) + R["met2_space"])
+    d_y1 = tech.snap(d_y0 + BUS)
+    for x, bottom in d_reach:
+        d.box("met2", x - half_metal, bottom, x + half_metal, d_y1)
+    d_x0 = tech.snap(d_reach[0][0] - half_metal)
+    d_x1 = tech.snap(d_reach[-1][0] + half_metal)
+    if d_x1 - d_x0 < BUS_MIN_LENGTH:
+        d_x1 = tech.snap(d_x0 + BUS_MIN_LENGTH)
+    d.box("met2", d_x0, d_y0, d_x1, d_y1)
+
+    # ---- tap strip ----------------------------------------------------------
+    b_y1 = tech.snap(s_y0 - R["met1_space"])
+    tap_y1 = tech.snap(b_y1 + (TAP_HEIGHT - R["licon"]) / 2 - R["met1_encl_mcon"])
+    tap_y1 = min(tap_y1, tech.snap(poly_bottom - R["poly_space_tap"]), tech.snap(-R["diff_space"]))
+    tap_y0 = tech.snap(tap_y1 - TAP_HEIGHT)
+    tap_x0 = xmin
+    tap_x1 = xmax
+    d.box("tap", tap_x0, tap_y0, tap_x1, tap_y1)
+    tap_y = (tap_y0 + tap_y1) / 2
+    inset = R["tap_encl_licon_one"]
+    contacts_row(d, "licon", tap_x0 + inset, tap_x1 - inset, tap_y, R["licon"], R["licon_space"])
+    li_tap = (tap_y - half, tap_y + half)
+    d.box("li", tap_x0, li_tap[0], tap_x1, li_tap[1])
+    mxs = contacts_row(d, "mcon", tap_x0 + inset, tap_x1 - inset, tap_y, R["mcon"], R["mcon_space"])
+    b_x0 = tech.snap(mxs[0] - half - R["met1_encl_mcon_one"])
+    b_x1 = tech.snap(mxs[-1] + half + R["met1_encl_mcon_one"])
+    b_rail = (b_x0, tech.snap(tap_y - half - R["met1_encl_mcon"]), b_x1, tech.snap(tap_y + half + R["met1_encl_mcon"]))
+    d.box("met1", *b_rail)
+
+    # ---- dummies: pads above, every terminal to the tap ---------------------
+    for (x0, x1), (gx0, gx1) in zip(islands[1:], dummy_gates):
+        centre = tech.snap((gx0 + gx1) / 2)
+        pad_x0 = tech.snap(min(centre - half - R["poly_encl_licon_one"], gx0))
+        pad_x1 = tech.snap(max(centre + half + R["poly_encl_licon_one"], gx1))
+        d.box("poly", gx0, poly_bottom, gx1, bar_y1)
+        d.box("poly", pad_x0, bar_y0, pad_x1, bar_y1)
+        d.square("licon", centre, con_y, R["licon"])
+        inner_x = tech.snap(x0 + END / 2)
+        outer_x = tech.snap(x1 - END / 2)
+        for x in (inner_x, outer_x):
+            bottom, top = column(x)
+            d.box("li", x - half, li_tap[0], x + half, top + R["li_encl_licon_one"])
+        # the outer column climbs to the pad row and joins the pad
+        lo, hi = sorted((centre, outer_x))
+        d.box("li", outer_x - half, li_tap[0], outer_x + half, con_y1)
+        d.box("li", lo - half - R["li_encl_licon_one"], con_y0, hi + half + R["li_encl_licon_one"], con_y1)
+        d.box("mark_dummy", x0, 0, x1, w)
+        d.text("mark_dummy", "dummy B", (x0 + x1) / 2, w / 2)
+
+    npc_x0 = tech.snap(min(bar_x0, xmin) - R["npc_encl_polycon"])
+    npc_x1 = tech.snap(max(bar_x1, xmax) + R["npc_encl_polycon"])
+    d.box("npc", npc_x0, npc_box[0], npc_x1, npc_box[1])
+
+    # ---- implants and wells -------------------------------------------------
+    grow = R["implant_encl_diff"]
+    diff_implant, tap_implant = ("psdm", "nsdm") if ptype else ("nsdm", "psdm")
+    d.box(diff_implant, xmin - grow, -grow, xmax + grow, w + grow)
+    d.box(tap_implant, tap_x0 - grow, tap_y0 - grow, tap_x1 + grow, tap_y1 + grow)
+    lvt_box = None
+    if spec["lvt"]:
+        lvt_box = (xmin - R["lvtn_encl_gate"], -R["lvtn_encl_gate"], xmax + R["lvtn_encl_gate"], w + R["lvtn_encl_gate"])
+        d.box("lvtn", *lvt_box)
+    if ptype:
+        edge = R["nwell_encl_pdiff"]
+        well = [xmin - edge, tap_y0 - edge, xmax + edge, w + edge]
+        if lvt_box:
+            well = [min(well[0], lvt_box[0] - 0.38), well[1], max(well[2], lvt_box[2] + 0.38), max(well[3], lvt_box[3] + 0.38)]
+        d.box("nwell", *well)
+
+    # ---- ports --------------------------------------------------------------
+    d.port("D", "met2", d_x0, d_y0, d_x1, d_y1)
+    d.port("G", "met1", g_x0, g_y0, g_x1, g_y1)
+    d.port("S", "met1", s_x0, s_y0, s_x1, s_y1)
+    d.port("B", "met1", *b_rail)
+
+    spice = subcircuit(name, device, w, l, nf, dummies)
+    return Fet(d, device, w, l, nf, dummies, ["D", "G", "S", "B"], spice, columns, gates, dummy_gates,
+               (tap_x0, tap_y0, tap_x1, tap_y1))
+
+
+def device_lines(prefix, device, w, l, nf, dummies, d="D", g="G", s="S", b="B"):
+    model = tech.model_name(device)
+    lines = []
+    for index in range(nf):
+        source, drain = (s, d) if index % 2 == 0 else (d, s)
+        lines.append(f"X{prefix}{index + 1} {drain} {g} {source} {b} {model} W={w:g} L={l:g}")
+    if dummies:
+        for index in range(2):
+            lines.append(f"X{prefix}DUMMY{index + 1} {b} {b} {b} {b} {model} W={w:g} L={l:g}")
+    return lines
+
+
+def subcircuit(name, device, w, l, nf, dummies):
+    body = "\n".join(device_lines("M", device, w, l, nf, dummies))
+    return f".subckt {name} D G S B\n{body}\n.ends {name}\n"
