@@ -4,7 +4,6 @@
 
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
-CELLS   := avel_fet_n avel_fet_p avel_fet_nlvt avel_ring_n
 
 .PHONY: all views lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
@@ -45,8 +44,9 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 
 png: views
 	mkdir -p build/png
-	for cell in $(CELLS); do \
-	  $(PYTHON) -m avel.picture build/gds/$$cell.gds build/png/$$cell.png || exit 1; \
+	for gds in build/gds/*.gds; do \
+	  cell=$$(basename $$gds .gds); \
+	  klayout -zz -rd gds=$$gds -rd png=build/png/$$cell.png -r avel/picture.py || exit 1; \
 	done
 
 clean:

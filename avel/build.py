@@ -11,7 +11,7 @@ from avel.cells import CELLS
 
 def build(names, out):
     from avel.lef import write_lef
-    from avel.symbol import write_symbol
+    from avel.symbol import read_ports, write_symbol
 
     for name in names:
         device = CELLS[name]()
@@ -21,10 +21,11 @@ def build(names, out):
         device.drawing.write(gds)
         lef = out / "lef" / f"{name}.lef"
         lef.parent.mkdir(parents=True, exist_ok=True)
-        write_lef(gds, name, lef)
+        schematic = Path("cells") / f"{name}.spice"
+        write_lef(gds, name, lef, ports=read_ports(schematic, name))
         symbol = out / "symbols" / f"{name}.sym"
         symbol.parent.mkdir(parents=True, exist_ok=True)
-        write_symbol(Path("cells") / f"{name}.spice", name, symbol)
+        write_symbol(schematic, name, symbol)
         print(f"built {name}")
 
 

@@ -23,6 +23,14 @@ def avel_fet_nlvt():
     return fet("avel_fet_nlvt", "nfet_01v8_lvt", 1.0, 0.5, nf=4, dummies=True)
 
 
+def avel_fet_plvt():
+    return fet("avel_fet_plvt", "pfet_01v8_lvt", 0.42, 0.35, nf=3, dummies=True)
+
+
+def avel_fet_nwide():
+    return fet("avel_fet_nwide", "nfet_01v8", 5.0, 1.0, nf=1)
+
+
 def avel_ring_n():
     """nfet_01v8_lvt of four fingers in a p+ ring, the input pair's form."""
     drawing = Drawing("avel_ring_n")
@@ -48,5 +56,7 @@ CELLS = {
     "avel_fet_n": avel_fet_n,
     "avel_fet_p": avel_fet_p,
     "avel_fet_nlvt": avel_fet_nlvt,
+    "avel_fet_plvt": avel_fet_plvt,
+    "avel_fet_nwide": avel_fet_nwide,
     "avel_ring_n": avel_ring_n,
 }

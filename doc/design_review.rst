@@ -1,0 +1,151 @@
+===========================
+AVEL design review findings
+===========================
+
+1. Findings of the design review
+================================
+
+The plan was reviewed before any design work, and every finding changed the plan without easing a limit
+of the specification (Design review of the AVEL plan, section 2). Each finding is closed here only by the
+test or run that shows its fix. Until that exists, the finding stays open and names the step of the order
+of work (AVEL architecture, section 12) that will add it.
+
+The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - With the clock running, an ideal 60 dB OTA read 0.99 % on the settling figure, because every
+       later f2 leaks Y1/A.
+     - The switches are frozen in f2 after the step. The step is the largest of the loop at -6 dBFS
+       (0.49 FS) and FS/4, and the worse is reported.
+     - Open, step 5 (``ota1_step`` below 0.01 % with an ideal 60 dB OTA, within 10 % of a one-pole
+       response).
+   * - R2
+     - critical
+     - The ngspice loop took 6.7 CPU minutes per OSR 32 run, and 43 runs came to about 290 CPU minutes.
+     - The rows use ``avel.loop`` fed by transistor-level measurements, and the ngspice loop is a study
+       outside CI that must agree within 1 dB.
+     - Open, steps 7 and 8 (run count and CPU time in every bench log, ``.ci/run`` within 60 minutes on
+       2 cores).
+   * - R3
+     - major
+     - A shared DAC bottom plate at code 4 draws 3.6 mA per side, and the level is set by switch
+       resistance.
+     - Every Cs1 unit has its own bottom-plate node, its own LVT gate in f1 and its own DAC pair in f2.
+     - Open, step 8 (16 bottom-plate nets in LVS of ``avel_dsm``, every plate within 1 mV of its rail in
+       ``tran`` at code 5).
+   * - R4
+     - major
+     - With the clock parked, the switched-capacitor CMFB floats and the AC operating point is wrong
+       (outputs at 0.24 V).
+     - AC decks drive the CMFB control node from an ideal common-mode sense, and transient decks set it
+       with ``.ic``.
+     - Open, step 5 (output common mode within 10 mV of VDD/2, gain within 1 dB of a clocked ramp).
+   * - R5
+     - major
+     - Cx kept X(0) through reset, so Y1 and Y2 peaked at 0.50 FS and SINAD at OSR 32 fell to 51.8 dB at
+       -4 dBFS at ss_hot.
+     - The input plates of Cx are held at VCM while ``rst`` is high.
+     - Open, steps 4 and 8 (loop with swing-limited OTAs at -6 and -3 dBFS, ``tran`` output peaks at
+       ss_hot).
+   * - R6
+     - major
+     - The OTA1 budget used typical capacitors and a FS/4 step, and a 0.49 FS step ended at 0.28 %.
+     - The budget is set at ss_hot with gm of at least 170 uS and a tail of at least 25 uA.
+     - Open, step 5 (``ota1_step`` at ss_hot with both steps).
+   * - R7
+     - major
+     - Every MIM unit reads the same value under any seed, and the reset residual ran without OTA
+       offset.
+     - Every unit is measured by an AC current under the sample's models, and the stretch rows with 40
+       samples include ``reset_residual_mc``.
+     - Open, steps 7 and 8 (two seeds give different unit values, SFDR spreads across the samples of
+       ``sinad_osr32_mc``).
+   * - R8
+     - major
+     - Gate-body of the bootstrapped switch exceeds 1.98 V in every on-phase, and a single discharge
+       cascode sees 2.20 V.
+     - Gate-body is checked only while the channel is off, and the discharge path has two cascodes.
+     - Open, step 3 (device-voltage check at ff, -40 C and 1.98 V, rail to rail, failing on a patch
+       that removes one cascode).
+   * - R9
+     - major
+     - A loop run that aborts under a pending row reads as OPEN with exit 0, so CI stays green.
+     - ``avel.gate`` fails on any error item unless the reason of its pending row starts with
+       ``tool:``, and ``.ci/run`` runs it on every report.
+     - ``tests/test_gate.py`` and the gate in ``.ci/run``. The review's own test (a patch that makes
+       the loop post script exit 1) waits for the loop bench of step 7.
+   * - R10
+     - major
+     - The half-width pair lowers the gain by only 1.0 to 2.7 dB, so an OTA with margin passes both
+       rows with the fault.
+     - Sizing margins are set for robustness only, the effect is measured, and a miss is listed with its
+       figures.
+     - Open, step 5 (patched and unpatched gain and settling error at all three corners).
+   * - R11
+     - major
+     - An opened DAC unit reads as nominal when MIMs are collected on the summing node, or crashes a
+       reader keyed by bit net.
+     - Each unit is the AC capacitance between its own bit net and the summing node, and a value near
+       zero is accepted.
+     - Open, steps 7 and 8 (a cut bit net in ``tests/cases`` reads 0 fF and about 26 dB SINAD, a
+       truncated netlist fails the bench).
+
+2. Cases from the second review
+===============================
+
+A second review of the plan was filed as an issue by the client (Cases from a second review of the
+plan). Its cases came from reading the plan, and nothing has been simulated for them yet. All four
+concern parts that are not built, so each is listed in ``signoff/pending`` until the step that covers it.
+
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 33 16 12
+
+   * - ID
+     - Case
+     - Rule
+     - Status
+     - Step
+   * - C1
+     - The SINAD rows come from ``avel.loop``, which has no decision delay, clock generator or sampling
+       network, and ``tran`` uses only its supply current. A 40 ns decision delay at ss_hot would wreck
+       SINAD while every row passes.
+     - ``tran`` decimates the tone conversion at every corner, with the input near the tone's peak, and
+       fails when the result is more than a stated few LSB from ``avel.loop``.
+     - Not built yet, listed in ``signoff/pending``.
+     - 8
+   * - C2
+     - The ``ibias`` pin sinks current into a PMOS diode. A PMOS source in ``avel_bias`` joined to it
+       leaves both OTAs off while every row passes. The pin sits near 0.42 V at 1.62 V, ss and -40 C, so
+       ``bias_dc`` at 0.9 V tests the wrong point.
+     - The ``avel_bias`` output is an NMOS sink, also measured at the lowest voltage of the ``ibias``
+       pin, and one run joins ``avel_bias`` to ``avel_dsm``.
+     - Not built yet, listed in ``signoff/pending``.
+     - 10
+   * - C3
+     - A core stuck near zero current reaches 95 % of a 1 nA final current at once, so the start-up row
+       passes a generator that never starts. A 1 us ramp can also start the core by coupling alone.
+     - The 95 % refers to the live DC current at that corner found with a nodeset, the row fails if it
+       is never reached, and a 10 ms ramp is run with the same check.
+     - Not built yet, listed in ``signoff/pending``.
+     - 10
+   * - C4
+     - ``avel.loop`` treats OTA1 flicker noise as white. Reset does not store the OTA1 offset and there
+       is no chopping, so slow noise adds to every Cs1 transfer. 100 uV rms of in-band flicker noise
+       caps SINAD near 76 dB where the model reads about 87 dB at OSR 128.
+     - The OTA1 input noise spectrum comes from ``.noise``, its flicker part enters ``avel.loop`` as a
+       sequence correlated across conversions, and the OTA1 sizing study includes it.
+     - Not built yet, listed in ``signoff/pending``.
+     - 4, 5 and 7

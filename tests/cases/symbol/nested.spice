@@ -1,0 +1,10 @@
+* ==============================================================================
+* nested.spice    subcircuit holding another one
+* ==============================================================================
+
+.subckt avel_case_outer A B
+.subckt avel_case_inner X Y
+R1 X Y 1k
+.ends avel_case_inner
+X1 A B avel_case_inner
+.ends avel_case_outer

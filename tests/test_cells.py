@@ -1,0 +1,89 @@
+# ==============================================================================
+# test_cells.py    signed-off cells against their schematics and ring
+# ==============================================================================
+
+import re
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from avel import tech
+from avel.cells import CELLS
+from avel.draw import Drawing
+from avel.guardring import WIDTH, guardring
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def devices(text):
+    """Device lines of a subcircuit as sorted tuples, source and drain unordered."""
+    found = []
+    for line in text.splitlines():
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        drain, gate, source, bulk, model = words[1:6]
+        params = dict(word.upper().split("=") for word in words[6:])
+        found.append((tuple(sorted((drain, source))), gate, bulk, model,
+                      float(params["W"]), float(params["L"])))
+    return sorted(found)
+
+
+def ring_region(drawing, name):
+    index = drawing.layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(drawing.cell.begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_schematic_matches_what_was_drawn(name):
+    drawn = CELLS[name]()
+    schematic = (ROOT / "cells" / f"{name}.spice").read_text()
+    assert re.search(rf"^\.subckt {name} D G S B\s*$", schematic, re.M)
+    assert devices(schematic) == devices(drawn.spice)
+
+
+def test_configuration_lists_every_cell():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(CELLS)
+
+
+def test_devices_reader_sees_a_changed_width():
+    drawn = CELLS["avel_fet_n"]()
+    assert devices(drawn.spice) != devices(drawn.spice.replace("W=0.42", "W=0.5"))
+
+
+# ---- guard ring ----------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_is_closed_and_contacted_all_round(kind):
+    drawing = Drawing("ring")
+    ring = guardring(drawing, (0, 0, 4, 3), kind=kind, net="VSS")
+    tap = ring_region(drawing, "tap")
+    assert tap.count() == 1
+    assert next(tap.each()).holes() == 1
+    for layer in ("li", "met1"):
+        metal = ring_region(drawing, layer)
+        assert metal.count() == 1 and next(metal.each()).holes() == 1
+    licon = ring_region(drawing, "licon")
+    x0, y0, x1, y1 = ring.outer
+    for side in ((x0, y0, x1, y0 + WIDTH), (x0, y1 - WIDTH, x1, y1),
+                 (x0, y0, x0 + WIDTH, y1), (x1 - WIDTH, y0, x1, y1)):
+        box = kdb.Region(kdb.Box(*(round(v / tech.DBU) for v in side)))
+        assert (licon & box).count() >= 3
+    implant = "psdm" if kind == "p" else "nsdm"
+    assert (tap - ring_region(drawing, implant)).is_empty()
+    assert ring_region(drawing, "nwell").is_empty() == (kind == "p")
+    assert ring_region(drawing, "mark_ring").count() == 1
+
+
+def test_ring_refuses_other_kits_and_kinds():
+    with pytest.raises(tech.KitError, match="nokit"):
+        guardring(Drawing("r"), (0, 0, 4, 3), kit="nokit")
+    with pytest.raises(tech.KitError, match="kind"):
+        guardring(Drawing("r"), (0, 0, 4, 3), kind="x")
+    with pytest.raises(tech.KitError, match="opening"):
+        guardring(Drawing("r"), (0, 0, 0.265, 3))
