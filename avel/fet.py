@@ -207,12 +207,12 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
         d.square("licon", centre, con_y, R["licon"])
         inner_x = tech.snap(x0 + END / 2)
         outer_x = tech.snap(x1 - END / 2)
+        # both columns run down to the tap, and the outer one climbs to the pad
         for x in (inner_x, outer_x):
-            bottom, top = column(x)
-            d.box("li", x - half, li_tap[0], x + half, top + R["li_encl_licon_one"])
-        # the outer column climbs to the pad row and joins the pad
+            _, top = column(x)
+            reach = con_y1 if x == outer_x else top + R["li_encl_licon_one"]
+            d.box("li", x - half, li_tap[0], x + half, reach)
         lo, hi = sorted((centre, outer_x))
-        d.box("li", outer_x - half, li_tap[0], outer_x + half, con_y1)
         d.box("li", lo - half - R["li_encl_licon_one"], con_y0, hi + half + R["li_encl_licon_one"], con_y1)
         d.box("mark_dummy", x0, 0, x1, w)
         d.text("mark_dummy", "dummy B", (x0 + x1) / 2, w / 2)
@@ -234,7 +234,8 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
         edge = R["nwell_encl_pdiff"]
         well = [xmin - edge, tap_y0 - edge, xmax + edge, w + edge]
         if lvt_box:
-            well = [min(well[0], lvt_box[0] - 0.38), well[1], max(well[2], lvt_box[2] + 0.38), max(well[3], lvt_box[3] + 0.38)]
+            edge = R["nwell_encl_lvtn"]
+            well = [min(well[0], lvt_box[0] - edge), well[1], max(well[2], lvt_box[2] + edge), max(well[3], lvt_box[3] + edge)]
         d.box("nwell", *well)
 
     # ---- ports --------------------------------------------------------------

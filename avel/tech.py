@@ -123,6 +123,7 @@ RULES = {
     # lvtn
     "lvtn_width": 0.38,          # lvtn.1a
     "lvtn_encl_gate": 0.18,      # lvtn.4b
+    "nwell_encl_lvtn": 0.38,     # lvtn.10
     # Magic's sky130 deck joins licon.9 and psd.5a for poly contacts near p+ diffusion
     "polycon_space_pdiff": 0.235,
 }
