@@ -5,8 +5,8 @@ AVEL design review findings
 1. Findings of the design review
 ================================
 
-The plan was reviewed before any design work, and every finding changed the plan without easing a limit
-of the specification (Design review of the AVEL plan, section 2). Each finding is closed here only by the
+The design review of the plan was held before any design work, and the plan was changed for every finding
+without easing a limit of the specification (Design review of the AVEL plan, sections 1 and 2). Each finding is closed here only by the
 test or run that shows its fix. Until that exists, the finding stays open and names the step of the order
 of work (AVEL architecture, section 12) that will add it.
 
