@@ -4,8 +4,8 @@
 
 from avel import tech
 from avel.draw import Drawing
-from avel.fet import device_lines, fet
-from avel.guardring import WIDTH, guardring
+from avel.fet import fet
+from avel.guardring import METAL, WIDTH, guardring
 
 R = tech.RULES
 RING_GAP = 0.145
@@ -47,7 +47,7 @@ def avel_ring_n():
     # B rail runs out to both sides of the ring
     _, (_, b_y0, _, b_y1) = drawing.ports["B"]
     x0, _, x1, _ = ring.inner
-    inset = (WIDTH - 0.23) / 2
+    inset = (WIDTH - METAL) / 2
     drawing.box("met1", x0 - WIDTH + inset, b_y0, x1 + WIDTH - inset, b_y1)
     return device
 

@@ -2,7 +2,6 @@
 # test_cells.py    signed-off cells against their schematics and ring
 # ==============================================================================
 
-import re
 import tomllib
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from avel import tech
 from avel.cells import CELLS
 from avel.draw import Drawing
 from avel.guardring import WIDTH, guardring
+from avel.symbol import read_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,8 +41,9 @@ def ring_region(drawing, name):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_schematic_matches_what_was_drawn(name):
     drawn = CELLS[name]()
-    schematic = (ROOT / "cells" / f"{name}.spice").read_text()
-    assert re.search(rf"^\.subckt {name} D G S B\s*$", schematic, re.M)
+    path = ROOT / "cells" / f"{name}.spice"
+    assert read_ports(path, name) == ["D", "G", "S", "B"]
+    schematic = path.read_text()
     assert devices(schematic) == devices(drawn.spice)
 
 
