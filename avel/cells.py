@@ -5,10 +5,11 @@
 from avel import tech
 from avel.draw import Drawing
 from avel.fet import fet
-from avel.guardring import METAL, WIDTH, guardring
+from avel.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
+from avel.mirror import mirror
+from avel.pair import pair
 
 R = tech.RULES
-RING_GAP = 0.145
 
 
 def avel_fet_n():
@@ -35,14 +36,8 @@ def avel_ring_n():
     """nfet_01v8_lvt of four fingers in a p+ ring, the input pair's form."""
     drawing = Drawing("avel_ring_n")
     device = fet("avel_ring_n", "nfet_01v8_lvt", 2.0, 0.5, nf=4, dummies=True, drawing=drawing)
-    # the ring's p+ implant keeps the implant spacing from the device's own tap implant
-    inside = drawing.bbox()
-    implants = drawing.bbox(["nsdm", "psdm"])
-    margin = R["implant_space"] + R["implant_encl_diff"]
-    opening = (min(inside.left - RING_GAP, implants.left - margin),
-               min(inside.bottom - RING_GAP, implants.bottom - margin),
-               max(inside.right + RING_GAP, implants.right + margin),
-               max(inside.top + RING_GAP, implants.top + margin))
+    opening = opening_around(drawing)
+    claim_ring(drawing, outline(opening), "p", "B")
     ring = guardring(drawing, opening, kind="p", net="B")
     # B rail runs out to both sides of the ring
     _, (_, b_y0, _, b_y1) = drawing.ports["B"]
@@ -52,6 +47,16 @@ def avel_ring_n():
     return device
 
 
+def avel_mirror_n():
+    """1:4 mirror, the reference in the middle of the row."""
+    return mirror("avel_mirror_n", "nfet_01v8", 2.0, 1.0, ratios=(1, 4))
+
+
+def avel_pair_nlvt():
+    """Input pair, 8 fingers a side, ABBA over BAAB in a p+ ring."""
+    return pair("avel_pair_nlvt", "nfet_01v8_lvt", 1.0, 0.5, fingers=8)
+
+
 CELLS = {
     "avel_fet_n": avel_fet_n,
     "avel_fet_p": avel_fet_p,
@@ -59,4 +64,6 @@ CELLS = {
     "avel_fet_plvt": avel_fet_plvt,
     "avel_fet_nwide": avel_fet_nwide,
     "avel_ring_n": avel_ring_n,
+    "avel_mirror_n": avel_mirror_n,
+    "avel_pair_nlvt": avel_pair_nlvt,
 }

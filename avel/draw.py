@@ -40,14 +40,21 @@ class Drawing:
     def text(self, layer, label, x, y):
         self.cell.shapes(self.layer(layer)).insert(kdb.DText(label, tech.snap(x), tech.snap(y)))
 
-    def port(self, name, metal, x0, y0, x1, y1):
-        """Pin shape and label of a port, over metal already drawn."""
-        self.box(metal + "_pin", x0, y0, x1, y1)
-        self.text(metal + "_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
+    def port(self, name, metal, x0, y0, x1, y1, label=True):
+        """Pin shape and label of a port, over metal already drawn.
+
+        A cell placed inside another is drawn without labels, because only the
+        top cell may name nets.
+        """
+        if label:
+            self.box(metal + "_pin", x0, y0, x1, y1)
+            self.text(metal + "_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
         self.ports[name] = (metal, (x0, y0, x1, y1))
 
-    def place(self, other, dx=0.0, dy=0.0):
-        self.cell.insert(kdb.DCellInstArray(other.cell.cell_index(), kdb.DTrans(tech.snap(dx), tech.snap(dy))))
+    def place(self, other, dx=0.0, dy=0.0, mirror=False):
+        """Place another drawing of the same layout, mirrored about the x axis first if asked."""
+        trans = kdb.DTrans(0, mirror, tech.snap(dx), tech.snap(dy))
+        self.cell.insert(kdb.DCellInstArray(other.cell.cell_index(), trans))
 
     def bbox(self, layers=None):
         box = kdb.DBox()

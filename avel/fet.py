@@ -18,6 +18,7 @@ COLUMN_METAL = 0.26               # met1 and met2 stripe over a column
 BUS = 0.26                        # height of the S, D and G busses
 BUS_MIN_LENGTH = 0.40
 TAP_HEIGHT = tech.snap(R["licon"] + 2 * R["tap_encl_licon_one"])
+GRID_STEP = tech.GRID
 
 
 @dataclass
@@ -36,6 +37,8 @@ class Fet:
     gates: list = field(default_factory=list)
     dummy_gates: list = field(default_factory=list)
     tap_box: tuple = ()
+    gate_nets: list = field(default_factory=list)
+    drain_nets: list = field(default_factory=list)
 
     @property
     def cell(self):
@@ -59,19 +62,37 @@ def check_size(device, w, l, nf, kit=tech.KIT):
         raise tech.KitError(f"{device}: W {w} um and L {l} um must lie on the {tech.GRID} um grid")
 
 
-def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
+def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None,
+        gate_nets=None, drain_nets=None, ports=None, labels=True):
     """Draw a MOSFET of nf fingers of width w and length l, ports D G S B.
 
     Even columns are sources and odd ones drains. Sources run down on met1 to
     the S bus, drains climb on met2 to the D bus above the gate bus, and the
     tap strip below carries B. Dummies are separate diffusion islands at both
     ends with gate, source and drain on B.
+
+    gate_nets names the gate of every finger and drain_nets the net of every
+    drain column, so that one row can hold several devices with a common
+    source. Each gate net then gets its own met1 track and each drain net its
+    own met3 track above the row.
     """
     check_size(device, w, l, nf, kit)
     spec = tech.DEVICES[device]
     ptype = spec["type"] == "p"
     d = drawing or Drawing(name)
     pitch = tech.snap(l + SD)
+    drain_count = (nf + 1) // 2
+    gate_nets = list(gate_nets or ["G"] * nf)
+    drain_nets = list(drain_nets or ["D"] * drain_count)
+    if len(gate_nets) != nf:
+        raise tech.KitError(f"{len(gate_nets)} gate nets given for {nf} fingers")
+    if len(drain_nets) != drain_count:
+        raise tech.KitError(f"{len(drain_nets)} drain nets given for {drain_count} drain columns")
+    gate_order = list(dict.fromkeys(gate_nets))
+    drain_order = list(dict.fromkeys(drain_nets))
+    clash = set(gate_order) & set(drain_order) | (set(gate_order + drain_order) & {"S", "B"})
+    if clash:
+        raise tech.KitError(f"net {', '.join(sorted(clash))} is named for two kinds of terminal")
 
     # ---- diffusion and fingers -------------------------------------------
     length = tech.snap(nf * l + (nf - 1) * SD + 2 * END)
@@ -94,34 +115,42 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
     xmin = min(x0 for x0, _ in islands)
     xmax = max(x1 for _, x1 in islands)
 
-    # ---- gate bus above the diffusion --------------------------------------
+    # ---- gate contacts above the diffusion ---------------------------------
     # poly contacts keep the p+ spacing for both types, so the two look alike
     con_y0 = tech.snap(w + R["polycon_space_pdiff"])
     con_y1 = tech.snap(con_y0 + R["licon"])
     con_y = (con_y0 + con_y1) / 2
     bar_y0 = tech.snap(con_y0 - R["poly_encl_licon"])
     bar_y1 = tech.snap(con_y1 + R["poly_encl_licon"])
-    gate_centres = [tech.snap((a + b) / 2) for a, b in gates]
     half = R["licon"] / 2
-    bar_x0 = tech.snap(min(gate_centres[0] - half - R["poly_encl_licon_one"], gates[0][0]))
-    bar_x1 = tech.snap(max(gate_centres[-1] + half + R["poly_encl_licon_one"], gates[-1][1]))
     poly_bottom = -R["poly_ext_diff"]
     for x0, x1 in gates:
         d.box("poly", x0, poly_bottom, x1, bar_y1)
-    d.box("poly", bar_x0, bar_y0, bar_x1, bar_y1)
-    for x in gate_centres:
-        d.square("licon", x, con_y, R["licon"])
-        d.square("mcon", x, con_y, R["mcon"])
-    li_x0 = tech.snap(gate_centres[0] - half - R["li_encl_licon_one"])
-    li_x1 = tech.snap(gate_centres[-1] + half + R["li_encl_licon_one"])
-    d.box("li", li_x0, con_y0, li_x1, con_y1)
     g_y0 = tech.snap(con_y0 - R["met1_encl_mcon"])
     g_y1 = tech.snap(con_y1 + R["met1_encl_mcon"])
-    g_x0, g_x1 = li_x0, li_x1
-    if g_x1 - g_x0 < BUS_MIN_LENGTH:
-        mid = (g_x0 + g_x1) / 2
-        g_x0, g_x1 = tech.snap(mid - BUS_MIN_LENGTH / 2), tech.snap(mid + BUS_MIN_LENGTH / 2)
-    d.box("met1", g_x0, g_y0, g_x1, g_y1)
+    track_pitch = tech.snap(g_y1 - g_y0 + R["met1_space"])
+
+    if len(gate_order) == 1:
+        gate_centres = [tech.snap((a + b) / 2) for a, b in gates]
+        bar_x0 = tech.snap(min(gate_centres[0] - half - R["poly_encl_licon_one"], gates[0][0]))
+        bar_x1 = tech.snap(max(gate_centres[-1] + half + R["poly_encl_licon_one"], gates[-1][1]))
+        d.box("poly", bar_x0, bar_y0, bar_x1, bar_y1)
+        for x in gate_centres:
+            d.square("licon", x, con_y, R["licon"])
+            d.square("mcon", x, con_y, R["mcon"])
+        li_x0 = tech.snap(gate_centres[0] - half - R["li_encl_licon_one"])
+        li_x1 = tech.snap(gate_centres[-1] + half + R["li_encl_licon_one"])
+        d.box("li", li_x0, con_y0, li_x1, con_y1)
+        g_x0, g_x1 = li_x0, li_x1
+        if g_x1 - g_x0 < BUS_MIN_LENGTH:
+            mid = (g_x0 + g_x1) / 2
+            g_x0, g_x1 = tech.snap(mid - BUS_MIN_LENGTH / 2), tech.snap(mid + BUS_MIN_LENGTH / 2)
+        d.box("met1", g_x0, g_y0, g_x1, g_y1)
+        gate_tracks = {gate_order[0]: (g_x0, g_y0, g_x1, g_y1)}
+    else:
+        bar_x0, bar_x1, gate_tracks = gate_runs(d, gates, gate_nets, gate_order, con_y0, con_y1,
+                                                bar_y0, bar_y1, g_y0, g_y1, track_pitch)
+    gates_top = max(box[3] for box in gate_tracks.values())
     npc_box = [tech.snap(con_y0 - R["npc_encl_polycon"]), tech.snap(con_y1 + R["npc_encl_polycon"])]
 
     # ---- source and drain columns ------------------------------------------
@@ -167,16 +196,20 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
         s_x1 = tech.snap(s_x0 + BUS_MIN_LENGTH)
     d.box("met1", s_x0, s_y0, s_x1, s_y1)
 
-    # ---- drain bus above the gate bus ---------------------------------------
-    d_y0 = tech.snap(max(g_y1, bar_y1) + R["met2_space"])
-    d_y1 = tech.snap(d_y0 + BUS)
-    for x, bottom in d_reach:
-        d.box("met2", x - half_metal, bottom, x + half_metal, d_y1)
-    d_x0 = tech.snap(d_reach[0][0] - half_metal)
-    d_x1 = tech.snap(d_reach[-1][0] + half_metal)
-    if d_x1 - d_x0 < BUS_MIN_LENGTH:
-        d_x1 = tech.snap(d_x0 + BUS_MIN_LENGTH)
-    d.box("met2", d_x0, d_y0, d_x1, d_y1)
+    # ---- drain bus above the gate tracks -------------------------------------
+    d_y0 = tech.snap(max(gates_top, bar_y1) + R["met2_space"])
+    if len(drain_order) == 1:
+        d_y1 = tech.snap(d_y0 + BUS)
+        for x, bottom in d_reach:
+            d.box("met2", x - half_metal, bottom, x + half_metal, d_y1)
+        d_x0 = tech.snap(d_reach[0][0] - half_metal)
+        d_x1 = tech.snap(d_reach[-1][0] + half_metal)
+        if d_x1 - d_x0 < BUS_MIN_LENGTH:
+            d_x1 = tech.snap(d_x0 + BUS_MIN_LENGTH)
+        d.box("met2", d_x0, d_y0, d_x1, d_y1)
+        drain_tracks = {drain_order[0]: ("met2", (d_x0, d_y0, d_x1, d_y1))}
+    else:
+        drain_tracks = drain_runs(d, d_reach, drain_nets, drain_order, d_y0)
 
     # ---- tap strip ----------------------------------------------------------
     b_y1 = tech.snap(s_y0 - R["met1_space"])
@@ -216,6 +249,9 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
         d.box("li", lo - half - R["li_encl_licon_one"], con_y0, hi + half + R["li_encl_licon_one"], con_y1)
         d.box("mark_dummy", x0, 0, x1, w)
         d.text("mark_dummy", "dummy B", (x0 + x1) / 2, w / 2)
+    if dummies:
+        d.box("mark_row", 0, 0, length, w)
+        d.text("mark_row", "row B", length / 2, w / 2)
 
     npc_x0 = tech.snap(min(bar_x0, xmin) - R["npc_encl_polycon"])
     npc_x1 = tech.snap(max(bar_x1, xmax) + R["npc_encl_polycon"])
@@ -239,28 +275,109 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None):
         d.box("nwell", *well)
 
     # ---- ports --------------------------------------------------------------
-    d.port("D", "met2", d_x0, d_y0, d_x1, d_y1)
-    d.port("G", "met1", g_x0, g_y0, g_x1, g_y1)
-    d.port("S", "met1", s_x0, s_y0, s_x1, s_y1)
-    d.port("B", "met1", *b_rail)
+    places = {net: ("met1", box) for net, box in gate_tracks.items()}
+    places.update(drain_tracks)
+    places["S"] = ("met1", (s_x0, s_y0, s_x1, s_y1))
+    places["B"] = ("met1", b_rail)
+    order = list(ports or drain_order + gate_order + ["S", "B"])
+    if sorted(order) != sorted(places):
+        raise tech.KitError(f"ports {' '.join(order)} are not the nets {' '.join(sorted(places))}")
+    for port in order:
+        metal, box = places[port]
+        d.port(port, metal, *box, label=labels)
 
-    spice = subcircuit(name, device, w, l, nf, dummies)
-    return Fet(d, device, w, l, nf, dummies, ["D", "G", "S", "B"], spice, columns, gates, dummy_gates,
-               (tap_x0, tap_y0, tap_x1, tap_y1))
+    spice = subcircuit(name, device, w, l, nf, dummies, gate_nets, drain_nets, order)
+    return Fet(d, device, w, l, nf, dummies, order, spice, columns, gates, dummy_gates,
+               (tap_x0, tap_y0, tap_x1, tap_y1), gate_nets, drain_nets)
 
 
-def device_lines(prefix, device, w, l, nf, dummies, d="D", g="G", s="S", b="B"):
+# ---- several devices in one row ------------------------------------------------
+
+def gate_runs(d, gates, gate_nets, gate_order, con_y0, con_y1, bar_y0, bar_y1, g_y0, g_y1, track_pitch):
+    """Poly bars over each run of fingers with one gate net, and a met1 track per net.
+
+    A run's li pad climbs as a strap under the tracks of other nets to reach its
+    own, so tracks never cross on met1.
+    """
+    half = R["licon"] / 2
+    con_y = (con_y0 + con_y1) / 2
+    runs = []
+    for index, net in enumerate(gate_nets):
+        if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+            runs[-1][2] = index
+        else:
+            runs.append([net, index, index])
+
+    pad_width = max(R["licon"] + 2 * R["li_encl_licon_one"], R["li_area"] / R["licon"] + GRID_STEP)
+    pads = []
+    for net, first, last in runs:
+        x0, x1 = gates[first][0], gates[last][1]
+        if x1 - x0 < R["licon"] + 2 * R["poly_encl_licon_one"] - 1e-9:
+            raise tech.KitError(f"gate run of {net} is {x1 - x0:.3f} um wide, too narrow for its contact")
+        d.box("poly", x0, bar_y0, x1, bar_y1)
+        xs = contacts_row(d, "licon", x0 + R["poly_encl_licon_one"], x1 - R["poly_encl_licon_one"],
+                          con_y, R["licon"], R["licon_space"])
+        centre = tech.snap((xs[0] + xs[-1]) / 2)
+        pad_x0 = tech.snap(min(xs[0] - half - R["li_encl_licon_one"], centre - pad_width / 2))
+        pad_x1 = tech.snap(max(xs[-1] + half + R["li_encl_licon_one"], centre + pad_width / 2))
+        track = gate_order.index(net)
+        mcon_y = con_y + track * track_pitch
+        d.box("li", pad_x0, con_y0, pad_x1, con_y1)
+        if track:
+            d.box("li", centre - half, con_y0, centre + half, mcon_y + half)
+        d.square("mcon", centre, mcon_y, R["mcon"])
+        pads.append((pad_x0, pad_x1))
+
+    x0 = tech.snap(min(pad[0] for pad in pads))
+    x1 = tech.snap(max(pad[1] for pad in pads))
+    tracks = {}
+    for track, net in enumerate(gate_order):
+        box = (x0, tech.snap(g_y0 + track * track_pitch), x1, tech.snap(g_y1 + track * track_pitch))
+        d.box("met1", *box)
+        tracks[net] = box
+    return gates[0][0], gates[-1][1], tracks
+
+
+def drain_runs(d, reach, drain_nets, drain_order, base):
+    """met2 drain columns up to a met3 track per drain net."""
+    height = tech.snap(R["via2"] + 2 * R["met3_encl_via2"])
+    pitch = tech.snap(height + R["met3_space"])
+    pad_x = R["via2"] / 2 + R["met2_encl_via2"]
+    pad_y = R["via2"] / 2 + R["met2_encl_via2_one"]
+    half_metal = COLUMN_METAL / 2
+    x0 = tech.snap(reach[0][0] - half_metal - R["met3_encl_via2"])
+    x1 = tech.snap(reach[-1][0] + half_metal + R["met3_encl_via2"])
+    if x1 - x0 < R["met3_area"] / height:
+        mid = (x0 + x1) / 2
+        x0, x1 = tech.snap(mid - R["met3_area"] / height / 2 - GRID_STEP), tech.snap(mid + R["met3_area"] / height / 2 + GRID_STEP)
+    tracks = {}
+    for track, net in enumerate(drain_order):
+        y0 = tech.snap(base + track * pitch)
+        d.box("met3", x0, y0, x1, y0 + height)
+        tracks[net] = ("met3", (x0, y0, x1, tech.snap(y0 + height)))
+    for (x, bottom), net in zip(reach, drain_nets):
+        _, (_, y0, _, y1) = tracks[net]
+        y = tech.snap((y0 + y1) / 2)
+        d.box("met2", x - half_metal, bottom, x + half_metal, y)
+        d.box("met2", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+        d.square("via2", x, y, R["via2"])
+    return tracks
+
+
+def device_lines(prefix, device, w, l, nf, dummies, d="D", g="G", s="S", b="B", gate_nets=None, drain_nets=None):
     model = tech.model_name(device)
     lines = []
     for index in range(nf):
-        source, drain = (s, d) if index % 2 == 0 else (d, s)
-        lines.append(f"X{prefix}{index + 1} {drain} {g} {source} {b} {model} W={w:g} L={l:g}")
+        gate = gate_nets[index] if gate_nets else g
+        drain = drain_nets[index // 2] if drain_nets else d
+        first, second = (s, drain) if index % 2 == 0 else (drain, s)
+        lines.append(f"X{prefix}{index + 1} {second} {gate} {first} {b} {model} W={w:g} L={l:g}")
     if dummies:
         for index in range(2):
             lines.append(f"X{prefix}DUMMY{index + 1} {b} {b} {b} {b} {model} W={w:g} L={l:g}")
     return lines
 
 
-def subcircuit(name, device, w, l, nf, dummies):
-    body = "\n".join(device_lines("M", device, w, l, nf, dummies))
-    return f".subckt {name} D G S B\n{body}\n.ends {name}\n"
+def subcircuit(name, device, w, l, nf, dummies, gate_nets=None, drain_nets=None, ports=("D", "G", "S", "B")):
+    body = "\n".join(device_lines("M", device, w, l, nf, dummies, gate_nets=gate_nets, drain_nets=drain_nets))
+    return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"

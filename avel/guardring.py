@@ -11,6 +11,7 @@ R = tech.RULES
 
 WIDTH = tech.snap(R["licon"] + 2 * R["tap_encl_licon_one"])
 METAL = tech.snap(R["mcon"] + 2 * R["met1_encl_mcon"])
+GAP = 0.145
 
 
 @dataclass
@@ -87,7 +88,36 @@ def guardring(drawing, inner, kind="p", net="B", implant_inward=R["implant_encl_
         edge = R["nwell_encl_ntap"]
         d.box("nwell", ox0 - edge, oy0 - edge, ox1 + edge, oy1 + edge)
 
-    # ---- marker for the rule script -----------------------------------------
-    d.box("mark_ring", ox0, oy0, ox1, oy1)
-    d.text("mark_ring", f"ring {kind} {net}", ox0 + WIDTH / 2, oy0 + WIDTH / 2)
     return Ring(d, kind, net, (x0, y0, x1, y1), (ox0, oy0, ox1, oy1))
+
+
+def opening_around(drawing, gap=GAP):
+    """Ring opening that clears everything drawn by `gap`.
+
+    The ring's implant must also keep the implant spacing from the implants of
+    the devices inside, which usually reach further than their diffusion.
+    """
+    inside = drawing.bbox()
+    implants = drawing.bbox(["nsdm", "psdm"])
+    margin = R["implant_space"] + R["implant_encl_diff"]
+    return (min(inside.left - gap, implants.left - margin),
+            min(inside.bottom - gap, implants.bottom - margin),
+            max(inside.right + gap, implants.right + margin),
+            max(inside.top + gap, implants.top + margin))
+
+
+def outline(inner):
+    """Outer edge of the ring whose opening is `inner`."""
+    x0, y0, x1, y1 = (tech.snap(value) for value in inner)
+    return (x0 - WIDTH, y0 - WIDTH, x1 + WIDTH, y1 + WIDTH)
+
+
+def claim_ring(drawing, outer, kind, net):
+    """Marker that claims a ring of `kind` tied to `net` inside the box `outer`.
+
+    The cell that promises a ring draws this, apart from the ring itself, so
+    that the rule script can find a claimed ring that was never drawn.
+    """
+    x0, y0, x1, y1 = outer
+    drawing.box("mark_ring", x0, y0, x1, y1)
+    drawing.text("mark_ring", f"ring {kind} {net}", x0 + WIDTH / 2, y0 + WIDTH / 2)

@@ -46,6 +46,7 @@ LAYERS = {
     # project markers, not read by the kit's decks
     "mark_ring": (200, 0),
     "mark_dummy": (200, 1),
+    "mark_row": (200, 2),
 }
 
 METALS = ["li", "met1", "met2", "met3"]
@@ -115,6 +116,16 @@ RULES = {
     "met2_encl_via": 0.055,      # m2.4
     "met2_encl_via_one": 0.085,  # m2.5
     "met2_area": 0.0676,         # m2.6
+    # via2
+    "via2": 0.2,                 # via2.1a
+    "via2_space": 0.2,           # via2.2
+    "met2_encl_via2": 0.04,      # via2.4
+    "met2_encl_via2_one": 0.085, # via2.5
+    # met3
+    "met3_width": 0.3,           # m3.1
+    "met3_space": 0.3,           # m3.2
+    "met3_encl_via2": 0.065,     # m3.4
+    "met3_area": 0.24,           # m3.6
     # n/psd
     "implant_width": 0.38,       # n/psd.1
     "implant_space": 0.38,       # n/psd.2

@@ -11,7 +11,7 @@ import pytest
 from avel import tech
 from avel.cells import CELLS
 from avel.draw import Drawing
-from avel.guardring import WIDTH, guardring
+from avel.guardring import WIDTH, claim_ring, guardring, outline
 from avel.symbol import read_ports
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,7 @@ def ring_region(drawing, name):
 def test_schematic_matches_what_was_drawn(name):
     drawn = CELLS[name]()
     path = ROOT / "cells" / f"{name}.spice"
-    assert read_ports(path, name) == ["D", "G", "S", "B"]
+    assert read_ports(path, name) == list(drawn.ports)
     schematic = path.read_text()
     assert devices(schematic) == devices(drawn.spice)
 
@@ -78,7 +78,18 @@ def test_ring_is_closed_and_contacted_all_round(kind):
     implant = "psdm" if kind == "p" else "nsdm"
     assert (tap - ring_region(drawing, implant)).is_empty()
     assert ring_region(drawing, "nwell").is_empty() == (kind == "p")
-    assert ring_region(drawing, "mark_ring").count() == 1
+    assert ring_region(drawing, "mark_ring").is_empty()
+
+
+def test_claim_is_drawn_apart_from_the_ring():
+    drawing = Drawing("claim")
+    claim_ring(drawing, outline((0, 0, 4, 3)), "p", "VSS")
+    assert ring_region(drawing, "tap").is_empty()
+    marker = ring_region(drawing, "mark_ring")
+    assert marker.count() == 1
+    assert marker.bbox().width() * tech.DBU == pytest.approx(4 + 2 * WIDTH)
+    index = drawing.layout.find_layer(*tech.LAYERS["mark_ring"])
+    assert [text.string for text in kdb.Texts(drawing.cell.begin_shapes_rec(index)).each()] == ["ring p VSS"]
 
 
 def test_ring_refuses_other_kits_and_kinds():
