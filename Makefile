@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -13,6 +13,14 @@ all: views
 
 views:
 	$(PYTHON) -m avel.build --out build
+
+layouts:
+	$(PYTHON) -m avel.build --out build --layouts-only
+
+# ---- guard rings and dummies -------------------------------------------------
+
+check-rules: layouts
+	$(PYTHON) -m avel.rules build/gds/*.gds
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy

@@ -9,7 +9,7 @@ from pathlib import Path
 from avel.cells import CELLS
 
 
-def build(names, out):
+def build(names, out, layouts_only=False):
     from avel.lef import write_lef
     from avel.symbol import read_ports, write_symbol
 
@@ -19,6 +19,9 @@ def build(names, out):
         gds = out / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         device.drawing.write(gds)
+        if layouts_only:
+            print(f"built {name} layout")
+            continue
         lef = out / "lef" / f"{name}.lef"
         lef.parent.mkdir(parents=True, exist_ok=True)
         schematic = Path("cells") / f"{name}.spice"
@@ -33,13 +36,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="build AVEL layouts, LEF and symbols")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="output folder")
+    parser.add_argument("--layouts-only", action="store_true", help="write the GDS files alone")
     args = parser.parse_args(argv)
     names = args.cells or list(CELLS)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         print(f"unknown cell: {', '.join(unknown)}", file=sys.stderr)
         return 2
-    build(names, Path(args.out))
+    build(names, Path(args.out), args.layouts_only)
     return 0
 
 

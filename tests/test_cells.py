@@ -99,3 +99,11 @@ def test_ring_refuses_other_kits_and_kinds():
         guardring(Drawing("r"), (0, 0, 4, 3), kind="x")
     with pytest.raises(tech.KitError, match="opening"):
         guardring(Drawing("r"), (0, 0, 0.265, 3))
+
+
+def test_layouts_only_build_writes_no_views(tmp_path):
+    from avel.build import build
+
+    build(["avel_fet_n"], tmp_path, layouts_only=True)
+    assert (tmp_path / "gds" / "avel_fet_n.gds").is_file()
+    assert not (tmp_path / "lef").exists() and not (tmp_path / "symbols").exists()
