@@ -2,9 +2,13 @@
 # draw.py    drawing helpers on klayout.db
 # ==============================================================================
 
+from pathlib import Path
+
 import klayout.db as kdb
 
 from avel import tech
+
+GDS_MAGIC = b"\x00\x06\x00\x02"
 
 
 class Drawing:
@@ -76,6 +80,22 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def read_gds(path, error):
+    """A GDS file in a layout of its own, or `error` raised with the reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such GDS file")
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_MAGIC:
+            raise error(f"{path}: not a GDS file (no HEADER record at the start)")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: cannot be read as GDS ({problem})") from None
+    return layout
 
 
 def new_layout():

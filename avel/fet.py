@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from avel import tech
-from avel.draw import Drawing, contacts_column, contacts_row, spread
+from avel.draw import Drawing, contacts_column, contacts_row
 
 R = tech.RULES
 

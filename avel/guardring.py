@@ -39,7 +39,6 @@ def guardring(drawing, inner, kind="p", net="B", implant_inward=R["implant_encl_
         raise tech.KitError("ring opening is smaller than the diffusion spacing")
     d = drawing
     ox0, oy0, ox1, oy1 = x0 - WIDTH, y0 - WIDTH, x1 + WIDTH, y1 + WIDTH
-    half = R["licon"] / 2
     inset = R["tap_encl_licon_one"]
 
     # ---- tap, li and met1 as four overlapping sides ------------------------

@@ -6,13 +6,12 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from avel import tech
+from avel.draw import read_gds
 
-GDS_MAGIC = b"\x00\x06\x00\x02"
 CONTACT_REACH = 0.5               # um from any ring tap or li to a live contact
 DUMMY_REACH = 1.0                 # um from a row end to its dummy
 CIRCLE_POINTS = 128
@@ -66,17 +65,7 @@ class Claim:
 
 def read_top(path):
     """Flattened top cell of a GDS file, in a layout of its own."""
-    path = Path(path)
-    if not path.is_file():
-        raise RulesError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_MAGIC:
-            raise RulesError(f"{path}: not a GDS file (no HEADER record at the start)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{path}: cannot be read as GDS ({error})") from None
+    layout = read_gds(path, RulesError)
     tops = list(layout.top_cells())
     if not tops:
         raise RulesError(f"{path}: holds no cell")
