@@ -17,11 +17,10 @@ from avel import fet as fet_module
 from avel import tech
 from avel.draw import Drawing
 from avel.fet import fet
-from avel.guardring import METAL, WIDTH, claim_ring, guardring, outline
+from avel.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
 
 R = tech.RULES
 HERE = Path(__file__).resolve().parent
-RING_GAP = 0.145
 SEED = 7
 
 # row of the ring and dummy cases
@@ -132,13 +131,7 @@ class Ringed:
         self.device = fet(name + "_row", DEVICE[kind], W, L, nf=FINGERS, dummies=True, drawing=inner)
         self.drawing.place(inner)
 
-        inside = inner.bbox()
-        implants = inner.bbox(["nsdm", "psdm"])
-        margin = R["implant_space"] + R["implant_encl_diff"]
-        self.opening = (tech.snap(min(inside.left - RING_GAP, implants.left - margin)),
-                        tech.snap(min(inside.bottom - RING_GAP, implants.bottom - margin)),
-                        tech.snap(max(inside.right + RING_GAP, implants.right + margin)),
-                        tech.snap(max(inside.top + RING_GAP, implants.top + margin)))
+        self.opening = tuple(tech.snap(value) for value in opening_around(inner))
         self.outer = outline(self.opening)
         claim_ring(self.drawing, self.outer, *(claim or (kind, net)))
         if first:
