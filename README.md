@@ -40,7 +40,9 @@ reference is left to the block that uses it. Each drain net has its own met3 tra
 The pair holds each side in two rows, ABBA below and BAAB above, so both sides share one centroid in both
 directions. The upper row is mirrored so that the gate tracks (met1) and drain tracks (met3) of the two
 rows face each other, and side 1 (D1, G1) is joined on the left while side 2 (D2, G2) is joined on the
-right. The source buses are joined on met2 at both sides, and the tap rails run into the ring.
+right. The source buses are joined on met2 at both sides, and the tap rails run into the ring. In the
+extracted netlist of the CI run at commit 58a91df, D1 and D2 each carry 5.37 fF of wiring capacitance and
+G1 and G2 each carry 6.50 fF.
 
 The modulator, its blocks and the bias generator are not built yet. Every part that is missing is a row of
 `signoff/pending`.
