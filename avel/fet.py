@@ -190,10 +190,7 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None,
     s_y0 = tech.snap(s_y1 - BUS)
     for x, m_lo, m_hi in s_reach:
         d.box("met1", x - half_metal, s_y0, x + half_metal, m_hi)
-    s_x0 = tech.snap(s_reach[0][0] - half_metal)
-    s_x1 = tech.snap(s_reach[-1][0] + half_metal)
-    if s_x1 - s_x0 < BUS_MIN_LENGTH:
-        s_x1 = tech.snap(s_x0 + BUS_MIN_LENGTH)
+    s_x0, s_x1 = bus_span(s_reach[0][0], s_reach[-1][0])
     d.box("met1", s_x0, s_y0, s_x1, s_y1)
 
     # ---- drain bus above the gate tracks -------------------------------------
@@ -202,10 +199,7 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None,
         d_y1 = tech.snap(d_y0 + BUS)
         for x, bottom in d_reach:
             d.box("met2", x - half_metal, bottom, x + half_metal, d_y1)
-        d_x0 = tech.snap(d_reach[0][0] - half_metal)
-        d_x1 = tech.snap(d_reach[-1][0] + half_metal)
-        if d_x1 - d_x0 < BUS_MIN_LENGTH:
-            d_x1 = tech.snap(d_x0 + BUS_MIN_LENGTH)
+        d_x0, d_x1 = bus_span(d_reach[0][0], d_reach[-1][0])
         d.box("met2", d_x0, d_y0, d_x1, d_y1)
         drain_tracks = {drain_order[0]: ("met2", (d_x0, d_y0, d_x1, d_y1))}
     else:
@@ -289,6 +283,13 @@ def fet(name, device, w, l, nf=1, dummies=False, kit=tech.KIT, drawing=None,
     spice = subcircuit(name, device, w, l, nf, dummies, gate_nets, drain_nets, order)
     return Fet(d, device, w, l, nf, dummies, order, spice, columns, gates, dummy_gates,
                (tap_x0, tap_y0, tap_x1, tap_y1), gate_nets, drain_nets)
+
+
+def bus_span(first, last):
+    """Ends of a bus over the column stripes at `first` and `last`, at least its shortest length."""
+    x0 = tech.snap(first - COLUMN_METAL / 2)
+    x1 = tech.snap(last + COLUMN_METAL / 2)
+    return x0, max(x1, tech.snap(x0 + BUS_MIN_LENGTH))
 
 
 # ---- several devices in one row ------------------------------------------------
