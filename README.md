@@ -60,12 +60,13 @@ output drain is held at VDD/2. The figures below come from the `signoff run sign
 | ss_hot  | -0.048          |
 | ff_cold | -0.064          |
 
-Without wire resistance the figure is -6e-5 %, the residue of the servo's finite gain, so the error above
-comes from the resistance of the source and drain wiring. No mismatch is simulated, because the row has no
-samples. `tests/test_mirror_dc.py` checks the bench against the square law at tt on the schematic, with
+Without wire resistance (the sign-off run at commit dc8ed56) the figure was -6e-5 % at every corner,
+the residue of the servo's finite gain, so the error above comes from the resistance of the source and
+drain wiring. No mismatch is simulated, because the row has no samples. `tests/test_mirror_dc.py` checks the bench against the square law at tt on the schematic, with
 the output drain 0.15 V above and below the reference drain, and requires agreement within 20 % of the
-prediction and the same sign. It measured +1.23 % and -1.35 % against predictions of +1.29 % and
--1.29 %, and a copy of the bench with the two drains swapped reads -93.6 % and fails the comparison.
+prediction and the same sign. Run with `pytest -s` at commit 17da23f, it measured +1.23 % and -1.35 %
+against predictions of +1.29 % and -1.29 %, and a copy of the bench with the two drains swapped read
+-93.6 % and -93.9 % and failed the comparison.
 
 ### 2.2 Guard rings and dummies
 
