@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views layouts check-rules check-voltages lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -27,6 +27,21 @@ check-rules: layouts
 
 check-voltages:
 	$(PYTHON) -m avel.stress
+
+# ---- sampled noise against kT/C ----------------------------------------------
+
+check-noise:
+	$(PYTHON) -m avel.noise --unit $$($(PYTHON) -c "from avel import sizing; print(sizing.unit_size())") \
+	  --corners tt,ss_hot --out build/noise
+
+# ---- loop model and unit capacitor study -------------------------------------
+
+loop-report:
+	$(PYTHON) -m avel.loop --bench
+
+study-unitcap:
+	rm -rf build/unitcap
+	$(PYTHON) -m avel.unitcap --out build/unitcap --workers 2
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy

@@ -2,7 +2,7 @@
 # cells.py    signed-off cells of the primitive library
 # ==============================================================================
 
-from avel import tech
+from avel import sizing, tech
 from avel.bootstrap import Part, bootstrap
 from avel.capunits import capunits
 from avel.draw import Drawing
@@ -74,7 +74,9 @@ def avel_tgate_lvt():
 def avel_capunits_dac():
     """Two groups of eight DAC units, A and B in common centroid, inside a dummy ring."""
     bits = {"TA": [f"A{index}" for index in range(1, 9)], "TB": [f"B{index}" for index in range(1, 9)]}
-    return capunits("avel_capunits_dac", bits, rows=4, columns=4)
+    unit = sizing.read("unit_cap", ["unit.size_um", "unit.pitch_um"])
+    return capunits("avel_capunits_dac", bits, rows=4, columns=4,
+                    size=unit["unit.size_um"], pitch=unit["unit.pitch_um"])
 
 
 def avel_bootstrap():

@@ -109,52 +109,101 @@ The findings and their state are listed below.
        ``avel_capunits_dac``. The SINAD of the cut unit (about 26 dB) waits for the loop model of step 4
        and the loop bench of step 7.
 
-2. Cases from the second review
-===============================
+2. Second review
+================
 
-A second review of the plan was filed as an issue by the client (Cases from a second review of the
-plan). Its cases came from reading the plan, and nothing has been simulated for them yet. All four
-concern parts that are not built, so each is listed in ``signoff/pending`` until the step that covers it.
+A second review of the plan found four cases, and each changed the plan (Design review of the AVEL plan,
+section 3). The later review of those fixes changed S1 again (section 3 below). Each case is listed in
+``signoff/pending`` until the test or run that covers it exists.
 
-The cases are listed below.
+The cases and their state are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 34 33 16 12
+   :widths: 5 9 30 30 26
 
    * - ID
-     - Case
-     - Rule
-     - Status
-     - Step
-   * - C1
-     - The SINAD rows come from ``avel.loop``, which has no decision delay, clock generator or sampling
-       network, and ``tran`` uses only its supply current. A 40 ns decision delay at ss_hot would wreck
-       SINAD while every row passes.
-     - ``tran`` decimates the tone conversion at every corner, with the input near the tone's peak, and
-       fails when the result is more than a stated few LSB from ``avel.loop``.
-     - Not built yet, listed in ``signoff/pending``.
-     - 8
-   * - C2
-     - The ``ibias`` pin sinks current into a PMOS diode. A PMOS source in ``avel_bias`` joined to it
-       leaves both OTAs off while every row passes. The pin sits near 0.42 V at 1.62 V, ss and -40 C, so
-       ``bias_dc`` at 0.9 V tests the wrong point.
-     - The ``avel_bias`` output is an NMOS sink, also measured at the lowest voltage of the ``ibias``
-       pin, and one run joins ``avel_bias`` to ``avel_dsm``.
-     - Not built yet, listed in ``signoff/pending``.
-     - 10
-   * - C3
-     - A core stuck near zero current reaches 95 % of a 1 nA final current at once, so the start-up row
-       passes a generator that never starts. A 1 us ramp can also start the core by coupling alone.
-     - The 95 % refers to the live DC current at that corner found with a nodeset, the row fails if it
-       is never reached, and a 10 ms ramp is run with the same check.
-     - Not built yet, listed in ``signoff/pending``.
-     - 10
-   * - C4
-     - ``avel.loop`` treats OTA1 flicker noise as white. Reset does not store the OTA1 offset and there
-       is no chopping, so slow noise adds to every Cs1 transfer. 100 uV rms of in-band flicker noise
-       caps SINAD near 76 dB where the model reads about 87 dB at OSR 128.
-     - The OTA1 input noise spectrum comes from ``.noise``, its flicker part enters ``avel.loop`` as a
-       sequence correlated across conversions, and the OTA1 sizing study includes it.
-     - Not built yet, listed in ``signoff/pending``.
-     - 4, 5 and 7
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - major
+     - No row judged a whole conversion at ss_hot or ff_cold. A slew-dependent settling error of 8 % at
+       a 0.5 FS step lowered SINAD at OSR 32 from 68.1 to 59.5 dB in the review model.
+     - The binding rows ``conversion_agreement`` and ``decision_delay`` judge ``tran``, and both
+       ``ota1_step`` and ``avel.loop`` take the 4 ns decision budget off f2.
+     - Open, steps 4, 5 and 8 (``avel.loop`` given a 40 ns decision delay at the ss_hot figures reports
+       a lower SINAD, both rows at three corners).
+   * - S2
+     - major
+     - A PMOS output in ``avel_bias`` sources into the ``ibias`` diode, leaves both OTAs off, and every row
+       passes. The pin sits near 0.42 V at ss, -40 C and 1.62 V, not at 0.9 V.
+     - ``avel_bias`` sinks through an NMOS branch, ``bias_dc`` holds its output at 0.4 V, and ``tran``
+       drives ``avel_dsm`` from the extracted ``avel_bias``.
+     - Open, steps 8 and 10 (the ``tran`` rows, ``bias_compliance``).
+   * - S3
+     - major
+     - A core stuck near zero reaches 95 % of its own final current at once, and a 1 us ramp can start a
+       core by coupling alone.
+     - ``startup_us`` refers to the live DC current found with a nodeset, a current that never reaches it
+       fails, and ``bias_startup_slow`` repeats the check after a 10 ms ramp.
+     - Open, step 10 (a patch that opens the start-up branch fails ``bias_startup_slow``).
+   * - S4
+     - major
+     - OTA1 flicker noise was modelled as white, while reset does not store the OTA1 offset. 100 uV rms of
+       in-band flicker noise caps SINAD at OSR 128 near 76 dB, where independent draws read about 87 dB.
+     - The flicker part of the OTA1 input noise from ``.noise`` enters ``avel.loop`` as one 1/f sequence
+       running across conversions, and the OTA1 pair area is part of the sizing study.
+     - Open, steps 4 and 5 (a synthetic 100 uV rms 1/f sequence gives SINAD at OSR 128 within 1 dB of
+       76 dB, the OTA1 noise from ``.noise`` in the OTA study).
+
+3. Review of the second review's fixes
+======================================
+
+One reviewer read the specification and the changed plan, and its five findings changed the plan again
+(Design review of the AVEL plan, section 4).
+
+The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - critical
+     - A decimated comparison of ``tran`` with ``avel.loop`` near the tone's peak cannot see a dead OTA1
+       (0 counts at a DAC level) or an 8 % settling error (2 counts).
+     - ``conversion_agreement`` compares every cycle's integrator change with the loop equations, at most
+       1.5 % of FS, with the conversion midway between two DAC levels.
+     - Open, step 8 (the row at three corners, and a patch that stops OTA1 fails it).
+   * - T2
+     - major
+     - A tone given in volts against a model at 1.8 V differs by 99 counts at ss_hot and ff_cold on a
+       healthy ratiometric modulator.
+     - ``tran`` gives every input as a share of FS at the corner's VDD, and the prediction uses that VDD.
+     - Open, step 8 (the row passes at ss_hot and ff_cold on the healthy design).
+   * - T3
+     - major
+     - ``ota1_step`` stepped at the f2 edge, so 0.1 % on the bench ends the real f2 at 0.16 to 0.21 %
+       after a 4 ns decision.
+     - The step starts 4 ns after the f2 edge, and ``decision_delay`` holds that budget.
+     - Open, steps 5 and 8 (``ota1_step`` and ``decision_delay`` at three corners).
+   * - T4
+     - major
+     - The loop bench holds neither the clock generator nor the sampling network, so it cannot measure
+       the decision delay.
+     - The delay is measured in ``tran``, and ``avel.loop`` uses the 4 ns budget that the row holds.
+     - Open, step 8 (``decision_delay`` at three corners).
+   * - T5
+     - major
+     - The joined ``ibias`` diode sits at 0.63 to 0.81 V at the CI corners, so a sink that drops out below
+       0.55 V passes every binding row.
+     - ``bias_dc`` loads the output with the ``ibias`` diode and also holds it at 0.4 V, and
+       ``bias_compliance`` limits the change to 5 %.
+     - Open, step 10 (the row at three corners, the cold crossing run of ``bias_dc``).
