@@ -55,8 +55,12 @@ The findings and their state are listed below.
      - Cx kept X(0) through reset, so Y1 and Y2 peaked at 0.50 FS and SINAD at OSR 32 fell to 51.8 dB at
        -4 dBFS at ss_hot.
      - The input plates of Cx are held at VCM while ``rst`` is high.
-     - Open, steps 4 and 8 (loop with swing-limited OTAs at -6 and -3 dBFS, ``tran`` output peaks at
-       ss_hot).
+     - Partly covered. ``tests/test_loop.py`` runs ``avel.loop`` with both OTAs clipped 0.35 V from
+       the rails at ss_hot (1.62 V). At commit 02fda05 the peaks at -6 dBFS were 0.248 FS in Y1 and
+       0.434 FS in Y2 with no clipping, and at -3 dBFS Y2 reached 0.536 FS, still unclipped, with 70.59
+       dB at OSR 32. The patch ``tests/faults/loop_keep_feedforward.patch`` keeps Cx on X through reset,
+       and the tests show the first two codes both 4 and clipping at -4 dBFS. The ``tran`` peaks wait
+       for step 8.
    * - R6
      - major
      - The OTA1 budget used typical capacitors and a FS/4 step, and a 0.49 FS step ended at 0.28 %.
@@ -106,8 +110,9 @@ The findings and their state are listed below.
        ``tests/cases/capunits_c``. At commit 90ba0d2 the unit with its bit net cut read 0.12 fF (its
        wiring coupling alone) and the spread became 99.7 % without the command failing, while a
        truncated and a garbled netlist make it exit 1. The same bench gives ``mim_unit_spread`` on the extracted
-       ``avel_capunits_dac``. The SINAD of the cut unit (about 26 dB) waits for the loop model of step 4
-       and the loop bench of step 7.
+       ``avel_capunits_dac``. In ``avel.loop`` one Cs1 unit at 0 fF gave 25.65 dB at OSR 32 at commit
+       02fda05 (``tests/test_loop.py``). The loop bench that feeds measured units to the model waits
+       for step 7.
 
 2. Second review
 ================
@@ -133,8 +138,10 @@ The cases and their state are listed below.
        a 0.5 FS step lowered SINAD at OSR 32 from 68.1 to 59.5 dB in the review model.
      - The binding rows ``conversion_agreement`` and ``decision_delay`` judge ``tran``, and both
        ``ota1_step`` and ``avel.loop`` take the 4 ns decision budget off f2.
-     - Open, steps 4, 5 and 8 (``avel.loop`` given a 40 ns decision delay at the ss_hot figures reports
-       a lower SINAD, both rows at three corners).
+     - Partly covered. ``avel.loop`` shortens the f2 window by the decision delay, and
+       ``tests/test_loop.py`` runs it with the OTA1 prototype figures at ss_hot. At commit 02fda05 a
+       40 ns delay lowered SINAD at OSR 32 only from 68.13 to 68.05 dB, and at OSR 128 from 92.09 to
+       86.74 dB. ``ota1_step`` (step 5) and both ``tran`` rows at three corners (step 8) are open.
    * - S2
      - major
      - A PMOS output in ``avel_bias`` sources into the ``ibias`` diode, leaves both OTAs off, and every row
@@ -155,8 +162,10 @@ The cases and their state are listed below.
        in-band flicker noise caps SINAD at OSR 128 near 76 dB, where independent draws read about 87 dB.
      - The flicker part of the OTA1 input noise from ``.noise`` enters ``avel.loop`` as one 1/f sequence
        running across conversions, and the OTA1 pair area is part of the sizing study.
-     - Open, steps 4 and 5 (a synthetic 100 uV rms 1/f sequence gives SINAD at OSR 128 within 1 dB of
-       76 dB, the OTA1 noise from ``.noise`` in the OTA study).
+     - Partly covered. ``avel.loop`` adds one 1/f sequence that runs across conversions and resets,
+       and a sequence with exactly (100 uV)^2 below fs/256 gave 75.94 dB at OSR 128 at commit 02fda05
+       (``tests/test_loop.py``). The OTA1 flicker amplitude from its own ``.noise`` run waits for step
+       5.
 
 3. Review of the second review's fixes
 ======================================

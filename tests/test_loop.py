@@ -186,6 +186,16 @@ def test_late_decision_lowers_sinad_at_ss_hot():
     assert late.sinad_db < budget.sinad_db, (late.sinad_db, budget.sinad_db)
 
 
+def test_late_decision_costs_decibels_at_osr_128():
+    # At OSR 32 the 40 ns decision costs under 0.1 dB with these figures, so
+    # the effect is shown where quantization no longer hides it.
+    params = loop.LoopParams.from_toml(SS_HOT)
+    budget = loop.simulate(params, 128)
+    late = loop.simulate(replace(params, decision_ns=40.0), 128)
+
+    assert late.sinad_db < budget.sinad_db - 3, (late.sinad_db, budget.sinad_db)
+
+
 # ---- thermal noise against the hand figure -----------------------------------
 
 def test_decimator_weight_by_hand():

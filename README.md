@@ -29,7 +29,7 @@ and LEF, and the three rows of the primitives (`mirror_ratio_error`, `bootstrap_
 | avel_pair_nlvt | pair      | nfet_01v8_lvt | 8 a side    | 1      | 0.5    | ABBA over BAAB, dummies, p+ guard ring |
 | avel_tgate_lvt | tgate     | nfet_01v8_lvt, pfet_01v8_lvt | 2, 5 | 2, 2 | 0.5, 0.35 | own taps, unit gate of a Cs1 unit |
 | avel_bootstrap | bootstrap | 12 devices and 9 MIM units | | | | switch and discharge cascodes in isolated p-wells |
-| avel_capunits_dac | capunits | cap_mim_m3_1 | 16 units | 5 | 5 | 8:8 common centroid, ring of 20 dummies |
+| avel_capunits_dac | capunits | cap_mim_m3_1 | 16 units | 3.5 | 3.5 | 8:8 common centroid, ring of 20 dummies |
 | avel_res_ladder | resistor | res_xhigh_po_0p35 | 32 bars | 0.35 | 0.875 | a tap at every joint, end dummies |
 
 Every device has its tap strip, and every dummy has gate, source and drain on the bulk. The schematics in
@@ -106,7 +106,7 @@ and nets, not on its implants.
 
 ### 2.3 Capacitor array
 
-`capunits` draws equal `cap_mim_m3_1` units (5.0 x 5.0 um of capm) on a 7.0 um grid, with the groups in
+`capunits` draws equal square `cap_mim_m3_1` units on a grid 2.0 um wider than the unit, with the groups in
 common centroid and an optional ring of dummy units whose two plates are tied to one net. Every unit's
 bottom plate leaves on its own met2 route under the plates towards the nearer side, and the top plates of
 each column are joined by a met4 track over the capm, which meets its group's met3 bus beyond the array.
@@ -115,7 +115,9 @@ so every unit of a group sees the same top-plate metal. A bit net named more tha
 parallel, as in the boost capacitor of the bootstrapped switch.
 
 `avel_capunits_dac` holds eight units of group A and eight of group B in a 4 x 4 block as columns
-A B B A, inside a ring of 20 dummies on DUM, 42.0 x 45.3 um in all. Its ports are listed below.
+A B B A, inside a ring of 20 dummies on DUM. The unit is 3.5 x 3.5 um on a 5.5 um grid, the size that the
+unit capacitor study chose (section 3.4), and the cell reads it from `sizing/unit_cap.toml`. It measures
+33.0 x 39.3 um (1296.2 um2). Its ports are listed below.
 
 | Port       | Net                                   |
 |------------|---------------------------------------|
@@ -128,19 +130,20 @@ The binding row `mim_unit_spread` is measured by `benches/capunits_c.py`, a comm
 AC analysis at 1 MHz on the extracted array and takes each unit as the current into its top net with 1 V
 on its own bit net and every other port held at 0 V. Every capacitance between the two nets counts, so
 wiring coupling is included and an open unit reads near zero. The figures below come from
-the `signoff run signoff/primitives.toml` of `.ci/run` on a clean clone at commit 720cc26.
+`signoff run signoff/primitives.toml` at commit 487b0ec, which ended `SIGNOFF PASS`.
 
 | Corner  | Mean A (fF) | Mean B (fF) | Spread (%) |
 |---------|-------------|-------------|------------|
-| tt      | 54.462      | 54.475      | 0          |
-| ss_hot  | 62.764      | 62.777      | 0          |
-| ff_cold | 46.901      | 46.914      | 0          |
+| tt      | 27.629      | 27.639      | 0          |
+| ss_hot  | 32.260      | 32.269      | 0          |
+| ff_cold | 23.480      | 23.489      | 0          |
 
 The spread is zero because the extraction gives every unit of a group the same wiring to its own top
-net, 1.417 fF (A) or 1.430 fF (B) at tt, the means above less the kit's 53.045 fF, and the row has no samples, so no mismatch is simulated. The wiring
-adds about 2.7 % to the kit's 53.045 fF unit. Most of it appears to be met4 over met3 inside the capm
-area, which Magic counts although the capm lies between the two, so the extracted unit likely reads
-high by that much for every unit alike.
+net, 0.984 fF (A) or 0.994 fF (B) at tt, the means above less the kit's 26.645 fF, and the row has no
+samples, so no mismatch is simulated. The wiring adds about 3.7 % to the kit's unit. Most of it appears
+to be met4 over met3 inside the capm area, which Magic counts although the capm lies between the two, so
+the extracted unit likely reads high by that much for every unit alike. At the earlier unit of 5.0 um
+(commit 720cc26) the means were 54.462 and 54.475 fF at tt, 2.7 % over the kit's 53.045 fF.
 
 `tests/test_capunits_c.py` checks the command on netlists of its own. Run at commit 90ba0d2, the mean
 unit of the healthy case equalled the kit's nominal area capacitance over the plate widened by the kit's
@@ -225,7 +228,127 @@ diffusion junction to exactly 1.98 V at ff, -40 C and 1.98 V, and it fails on th
 35 mV at clock edges, so the proof stays on `signoff/pending` with that figure. The patch that removes one
 discharge cascode fails it with 2.47 V across the other, which `tests/test_stress.py` requires.
 
-## 3. Tools
+## 3. Loop model and unit capacitor
+
+### 3.1 Loop model
+
+`avel.loop` is the discrete-time model of the loop, one clock cycle at a time. It is vectorised over the
+conversions, so 1024 conversions of a tone run together. Each cycle follows the phases of the modulator.
+In f1 the comparators latch Y2 after Cyi has dumped Y1 into Cf2, and in f2 Cs1 moves X - V into Cf1.
+The first cycle of each conversion is the reset cycle, in which Cf1 and Cf2 are shorted and the input
+plates of Cx are held at VCM, so the first code is 4.
+
+The parameters form one object (`LoopParams`) that is written to and read from a TOML file, and a file
+missing a field fails. They are listed below.
+
+| Parameter       | Meaning                                                                     |
+|-----------------|-----------------------------------------------------------------------------|
+| vdd             | supply, and FS as a differential peak                                       |
+| units           | every unit of cs1, cf1, cx, cy, cyi and cf2 per side, in fF (an open unit is 0) |
+| ota1, ota2      | DC gain, unity-gain frequency with the real load, slew rate, output swing, input capacitance |
+| decision_ns     | taken off the f2 settling window of OTA1, 4 ns by default                   |
+| thresholds_v    | the eight comparator thresholds, differential                               |
+| sampled_v2      | input-referred sampled noise per cycle, drawn as two events a cycle          |
+| flicker_v2      | OTA1 input flicker, PSD = flicker_v2 / f, one sequence over the whole run    |
+
+Each side is a half circuit, so a mismatched or open unit gives its real DAC level error. Finite gain
+enters by charge conservation at the summing node, and each phase settles with one pole behind a slew
+limit. Charge that has not moved by the end of a phase is lost, and the outputs clip at the swing. The
+decimator is a cascade of two integrators read before each reset (`avel.dsp`), and the spectrum is a
+1024-point DFT with a rectangular window, the DC bin excluded and the tone in bin 7.
+
+The figures below were printed by `make loop-report` at commit 02fda05 with ideal blocks at 1.8 V and a
+tone at -6 dBFS.
+
+| OSR | SINAD (dB) | SFDR (dB) | Budget of the ideal SQNR (dB) |
+|-----|------------|-----------|-------------------------------|
+| 32  | 68.14      | 83.35     | 68 +- 1                       |
+| 128 | 91.93      | 108.25    | 92 +- 1.5                     |
+
+With both OTAs clipped 0.35 V from each rail at ss_hot (1.62 V), the same run gave the peaks below. No
+output clipped.
+
+| Tone     | Y1 peak (FS) | Y2 peak (FS) | Y2 peak (V) | SINAD at OSR 32 (dB) |
+|----------|--------------|--------------|-------------|----------------------|
+| -6 dBFS  | 0.248        | 0.434        | 0.703       | 68.14                |
+| -3 dBFS  | 0.248        | 0.536        | 0.868       | 70.59                |
+
+`tests/test_loop.py` holds the cases of the design review. The figures below were run at commit 02fda05.
+
+| Case                                                                 | Figure                          |
+|----------------------------------------------------------------------|---------------------------------|
+| one Cs1 unit at 0 fF, OSR 32                                         | 25.65 dB                        |
+| 1/f sequence of exactly (100 uV)^2 below fs/256, OSR 128             | 75.94 dB                        |
+| OTA1 prototype figures at ss_hot, 4 ns and 40 ns decision, OSR 32    | 68.13 and 68.05 dB              |
+| the same, OSR 128                                                    | 92.09 and 86.74 dB              |
+| Cx kept on X through reset (`tests/faults/loop_keep_feedforward.patch`) | first two codes 4, clipping at -4 dBFS |
+
+Note that a 40 ns decision costs under 0.1 dB at OSR 32 with the prototype figures, because the
+remaining 36 ns still hold 6.5 time constants. The test at OSR 32 asserts only that SINAD falls, and a
+second test asks for 3 dB at OSR 128. With ideal blocks the loop overloads for DC inputs above about
+0.9 FS, which no test covers.
+
+The decimator is compared with the direct sum of (N - n) code(n) for random codes and for all-0, all-8
+and alternating codes. The spectrum is compared with a hand calculation on a tone with one harmonic and
+noise of exactly known power, within 0.1 dB for SINAD and SFDR. 1024 conversions took 0.007 s at OSR 32 and
+0.032 s at OSR 128 in the `make loop-report` run above, a benchmark only.
+
+### 3.2 Sampled noise
+
+`benches/sampling_noise.sp` is the static sampling case of one side in f1. The input passes the
+bootstrapped switch and eight unit gates (`avel_tgate_lvt`) into the eight Cs1 units, whose top plate
+goes to VCM through one more unit gate. A 60 fF capacitor stands in for the OTA1 input until OTA1
+exists. The boost capacitor of an on switch has no DC path, so a 10 MOhm resistor holds it at the charge
+that the off phase leaves. `avel.noise` runs the deck, integrates the output noise of the mean voltage
+across the units, and measures the array capacitance by an AC current in the same run.
+
+The run of `make check-noise` at commit 02fda05, with the chosen unit of 3.5 um, gave the figures below.
+
+| Corner | Array (fF) | .noise (V2)  | kT/C (V2)    | Ratio  |
+|--------|------------|--------------|--------------|--------|
+| tt     | 213.16     | 1.4501e-08   | 1.9441e-08   | 0.746  |
+| ss_hot | 250.21     | 1.5082e-08   | 1.9763e-08   | 0.763  |
+
+The `.noise` figure misses the 10 % agreement with kT/C. One switch at a time into 1 pF, a resistor gives
+0.999 of kT/C while the kit's LVT devices give 0.73 to 0.88 (`tests/cases/noise/single_switch.sp`). A
+network at equilibrium must give exactly kT/C, so the kit's channel noise at zero drain-source voltage
+reads low. `avel.loop` therefore takes the larger of the two figures, four events a cycle (two phases,
+two sides). The f2 event is taken equal to the f1 sample until the DAC switches and OTA1 exist. The miss
+stays on `signoff/pending` and in `tests/test_noise.py` as an expected failure, and `make check-noise`
+fails.
+
+### 3.3 Hand sizing
+
+The starting unit comes from the thermal target alone. With 4 kT/Cs1 a cycle, a decimator that leaves
+2(2N - 1)/(3N(N - 1)) of white noise over the N - 1 cycles that integrate, and the kit's high capacitor
+corner, a noise 86 dB below the -6 dBFS tone at OSR 128 at ss_hot needs a unit of 3.50 um.
+
+### 3.4 Unit capacitor study
+
+`make study-unitcap` runs Optuna's TPE sampler (seed 1 and 2 for its two workers, 32 trials, sizes from 2
+to 12 um in steps of 0.05 um), starting with the hand size. Each size runs the noise deck at tt and ss_hot
+and 40 mismatch samples of `avel.loop` at tt. A sample draws every unit from the kit's MIM mismatch
+(0.0047 over the widened side) and every threshold with 10 mV sigma. The study minimises the area of the
+two capacitor arrays (52 units in 6 x 6 and 5 x 4 blocks, each inside a dummy ring) subject to two
+constraints. Every sample must reach 64 dB at OSR 32, 6 dB over the row, and the thermal noise must stay
+86 dB below the tone at OSR 128 at ss_hot. The trials share one SQLite storage in the run folder, so a
+study resumes and its workers share it. The result is written to `sizing/unit_cap.toml`.
+
+The run at commit 487b0ec gave the figures below, in 2.0 CPU minutes.
+
+| Unit (um) | Array area (um2) | Worst of 40 at OSR 32 (dB) | Thermal at OSR 128, ss_hot (dB) | Samples at 78 dB, OSR 128 |
+|-----------|------------------|----------------------------|---------------------------------|---------------------------|
+| 3.25      | 2,755            | 63.98                      | 85.41                           | 12 of 40                  |
+| 3.50      | 3,206            | 64.23                      | 86.01                           | 13 of 40                  |
+| 5.00      | 5,194            | 65.47                      | 88.93                           | 25 of 40                  |
+| 12.00     | 20,776           | 67.26                      | 96.30                           | 40 of 40                  |
+
+The chosen unit is 3.5 um, where the thermal constraint binds, and the OSR 32 constraint fails just
+below it. All 40 samples reach the 78 dB stretch row only from 12.0 um, in a scan of 0.5 um steps up from
+the chosen unit, at six times the array area. The 5.0 um line is a separate run of the same evaluation,
+and OTA1 noise is not in any of these figures, because OTA1 does not exist yet.
+
+## 4. Tools
 
 The project needs the tools below on `PATH`.
 
@@ -238,9 +361,9 @@ The project needs the tools below on `PATH`.
 | KLayout     | DRC, and `klayout.db` for drawing every layout           |
 | OpenVAF     | compiles the Verilog-A models                            |
 | xschem      | reads the cell symbols                                   |
-| Python 3.11 | layout code and tests, with the `klayout` package        |
+| Python 3.11 | layout code, loop model and tests, with `klayout`, `numpy` and `optuna` |
 
-## 4. Build and sign-off
+## 5. Build and sign-off
 
 Two commands are run on a fresh machine:
 
@@ -255,6 +378,11 @@ device-voltage check of the bootstrapped switch on its schematic. The last fails
 CI runs it only inside `make test`, where the healthy switch is an expected failure and the
 one-cascode patch must fail on the cascode.
 
+Three more targets serve the loop and the unit capacitor (section 3). `make loop-report` prints the
+figures of the loop model and the benchmark, `make check-noise` runs the sampled-noise deck at tt and
+ss_hot and fails while the `.noise` figure misses kT/C, and `make study-unitcap` runs the unit capacitor
+study and writes `sizing/unit_cap.toml` again. None of them runs in CI, whose tests cover their parts.
+
 A design is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on `signoff/pending`, the project's list of open items. Because a bench that
 crashes under a pending row still reads as OPEN, each report is also passed to `python3 -m avel.gate`,
@@ -265,7 +393,7 @@ prints the pending list.
 `make lock` copies the specification from the shared lock. It copies the limits files, and copies the
 pending list only when the project has none, because the project narrows its own copy.
 
-## 5. Repository
+## 6. Repository
 
 The repository is laid out as follows.
 
