@@ -80,11 +80,8 @@ def kit_section(pdk_root, section):
     return lines
 
 
-def compose(deck, cells, corner, pdk_root, params=None):
-    """Run deck in the order signoff writes one: models, corner, cells, bench, overrides."""
-    if corner.get("res") or corner.get("cap"):
-        raise CheckError(f"corner {corner['name']} sets passives, which compose does not")
-
+def deck_body(deck):
+    """Lines of a deck between its title and .end, which must bring no models or cells."""
     lines = deck.splitlines()[1:]
     while lines and not lines[-1].strip():
         lines.pop()
@@ -94,7 +91,15 @@ def compose(deck, cells, corner, pdk_root, params=None):
     for line in body:
         if re.match(r"\s*\.(include|lib|subckt)\b", line, re.I):
             raise CheckError(f"the deck brings its own models or cells: {line.strip()}")
+    return body
 
+
+def compose(deck, cells, corner, pdk_root, params=None):
+    """Run deck in the order signoff writes one: models, corner, cells, bench, overrides."""
+    if corner.get("res") or corner.get("cap"):
+        raise CheckError(f"corner {corner['name']} sets passives, which compose does not")
+
+    body = deck_body(deck)
     vdd, temp = corner["vdd"], corner["temp"]
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([

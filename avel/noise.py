@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.mirror_check import CheckError, read_figures, simulate
+from avel.mirror_check import CheckError, deck_body, read_figures, simulate
 from avel.tech import KitError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -62,16 +62,7 @@ class SamplingNoise:
 
 def compose(deck, corner, pdk_root, params=None, cells=CELLS):
     """Run deck: corner models, temperature, supply, cells, bench, overrides."""
-    lines = deck.splitlines()[1:]
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise CheckError("the deck does not end in .end")
-    body = lines[:-1]
-    for line in body:
-        if re.match(r"\s*\.(include|lib|subckt)\b", line, re.I):
-            raise CheckError(f"the deck brings its own models or cells: {line.strip()}")
-
+    body = deck_body(deck)
     vdd, temp = corner["vdd"], corner["temp"]
     passives = f", res {corner['res']}, cap {corner['cap']}" if corner.get("res") else ""
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
