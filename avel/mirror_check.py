@@ -99,16 +99,21 @@ def compose(deck, cells, corner, pdk_root, params=None):
     if corner.get("res") or corner.get("cap"):
         raise CheckError(f"corner {corner['name']} sets passives, which compose does not")
 
-    body = deck_body(deck)
+    return assemble(deck_body(deck), kit_section(pdk_root, corner["process"]), [cells], corner, params)
+
+
+def assemble(body, models, cells, corner, params=None):
+    """Deck text from its parts: models, corner, cells, bench, overrides."""
     vdd, temp = corner["vdd"], corner["temp"]
+    passives = f", res {corner['res']}, cap {corner['cap']}" if corner.get("res") else ""
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([
-        f"* run at {corner['process']}, {vdd} V, {temp} C",
-        *kit_section(pdk_root, corner["process"]),
+        f"* run at {corner['process']}, {vdd} V, {temp} C{passives}",
+        *models,
         ".option seed=1",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".include {cells}",
+        *[f".include {path}" for path in cells],
         *body,
         f".param vdd={vdd}",
         *overrides,

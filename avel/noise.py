@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.mirror_check import CheckError, deck_body, read_figures, simulate
+from avel.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
 from avel.tech import KitError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -61,23 +61,8 @@ class SamplingNoise:
 # ---- run deck ----------------------------------------------------------------
 
 def compose(deck, corner, pdk_root, params=None, cells=CELLS):
-    """Run deck: corner models, temperature, supply, cells, bench, overrides."""
-    body = deck_body(deck)
-    vdd, temp = corner["vdd"], corner["temp"]
-    passives = f", res {corner['res']}, cap {corner['cap']}" if corner.get("res") else ""
-    overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join([
-        f"* run at {corner['process']}, {vdd} V, {temp} C{passives}",
-        *kit.header(corner, pdk_root),
-        ".option seed=1",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        *[f".include {path}" for path in cells],
-        *body,
-        f".param vdd={vdd}",
-        *overrides,
-        ".end",
-    ]) + "\n"
+    """Run deck at a corner with its passives: models, corner, cells, bench, overrides."""
+    return assemble(deck_body(deck), kit.header(corner, pdk_root), cells, corner, params)
 
 
 def read_result(log, corner, unit_um):
