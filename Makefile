@@ -20,28 +20,28 @@ layouts:
 # ---- guard rings and dummies -------------------------------------------------
 
 check-rules: layouts
-	$(PYTHON) -m avel.rules build/gds/*.gds
+	$(PYTHON) -m avel.checks.rules build/gds/*.gds
 
 # ---- device voltages of the bootstrapped switch --------------------------------
 # simulates the schematic, so nothing needs to be built first
 
 check-voltages:
-	$(PYTHON) -m avel.stress
+	$(PYTHON) -m avel.checks.stress
 
 # ---- sampled noise against kT/C ----------------------------------------------
 
 check-noise:
-	$(PYTHON) -m avel.noise --unit $$($(PYTHON) -c "from avel import sizing; print(sizing.unit_size())") \
+	$(PYTHON) -m avel.model.noise --unit $$($(PYTHON) -c "from avel import sizing; print(sizing.unit_size())") \
 	  --corners tt,ss_hot --out build/noise
 
 # ---- loop model and unit capacitor study -------------------------------------
 
 loop-report:
-	$(PYTHON) -m avel.loop --bench
+	$(PYTHON) -m avel.model.loop --bench
 
 study-unitcap:
 	rm -rf build/unitcap
-	$(PYTHON) -m avel.unitcap --out build/unitcap --workers 2
+	$(PYTHON) -m avel.sizing.unitcap --out build/unitcap --workers 2
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy
@@ -61,13 +61,13 @@ signoff: views
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
-	  $(PYTHON) -m avel.gate build/signoff/$$config/report.json || status=1; \
+	  $(PYTHON) -m avel.checks.gate build/signoff/$$config/report.json || status=1; \
 	done; \
 	exit $$status
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	signoff run signoff/$*.toml
-	$(PYTHON) -m avel.gate build/signoff/$*/report.json
+	$(PYTHON) -m avel.checks.gate build/signoff/$*/report.json
 
 # ---- pictures for review -----------------------------------------------------
 
@@ -75,7 +75,7 @@ png: views
 	mkdir -p build/png
 	for gds in build/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
-	  klayout -zz -rd gds=$$gds -rd png=build/png/$$cell.png -r avel/picture.py || exit 1; \
+	  klayout -zz -rd gds=$$gds -rd png=build/png/$$cell.png -r avel/views/picture.py || exit 1; \
 	done
 
 clean:

@@ -10,8 +10,8 @@ from avel.cells import CELLS
 
 
 def build(names, out, layouts_only=False):
-    from avel.lef import write_lef
-    from avel.symbol import read_ports, write_symbol
+    from avel.views.lef import write_lef
+    from avel.views.symbol import read_ports, write_symbol
 
     for name in names:
         device = CELLS[name]()

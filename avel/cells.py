@@ -3,15 +3,15 @@
 # ==============================================================================
 
 from avel import sizing, tech
-from avel.bootstrap import Part, bootstrap
-from avel.capunits import capunits
+from avel.primitives.bootstrap import Part, bootstrap
+from avel.primitives.capunits import capunits
 from avel.draw import Drawing
-from avel.fet import fet
-from avel.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
-from avel.mirror import mirror
-from avel.pair import pair
-from avel.resistor import resistor
-from avel.tgate import tgate
+from avel.primitives.fet import fet
+from avel.primitives.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
+from avel.primitives.mirror import mirror
+from avel.primitives.pair import pair
+from avel.primitives.resistor import resistor
+from avel.primitives.tgate import tgate
 
 R = tech.RULES
 

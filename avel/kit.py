@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from avel.mirror_check import KIT_LIBRARY, CheckError, kit_section
+from avel.checks.mirror_check import KIT_LIBRARY, CheckError, kit_section
 from avel.tech import KitError
 
 CORNER_FIELDS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float)}

@@ -5,7 +5,7 @@ Device voltages of the bootstrapped switch
 1. Result
 =========
 
-The device-voltage check (``make check-voltages``, which runs ``python3 -m avel.stress``) judges every MOS
+The device-voltage check (``make check-voltages``, which runs ``python3 -m avel.checks.stress``) judges every MOS
 device of ``cells/avel_bootstrap.spice`` at every time point of one transient at ff, -40 C and 1.98 V,
 with the input held at each rail and ramped between them (``benches/bootstrap_stress.sp``, 12 cycles,
 time step at most 10 ps). The switch drives eight ``avel_tgate_lvt`` unit gates and eight 53 fF units, as

@@ -32,7 +32,7 @@ The findings and their state are listed below.
    * - R2
      - critical
      - The ngspice loop took 6.7 CPU minutes per OSR 32 run, and 43 runs came to about 290 CPU minutes.
-     - The rows use ``avel.loop`` fed by transistor-level measurements, and the ngspice loop is a study
+     - The rows use ``avel.model.loop`` fed by transistor-level measurements, and the ngspice loop is a study
        outside CI that must agree within 1 dB.
      - Open, steps 7 and 8 (run count and CPU time in every bench log, ``.ci/run`` within 60 minutes on
        2 cores).
@@ -55,7 +55,7 @@ The findings and their state are listed below.
      - Cx kept X(0) through reset, so Y1 and Y2 peaked at 0.50 FS and SINAD at OSR 32 fell to 51.8 dB at
        -4 dBFS at ss_hot.
      - The input plates of Cx are held at VCM while ``rst`` is high.
-     - Partly covered. ``tests/test_loop.py`` runs ``avel.loop`` with both OTAs clipped 0.35 V from
+     - Partly covered. ``tests/test_loop.py`` runs ``avel.model.loop`` with both OTAs clipped 0.35 V from
        the rails at ss_hot (1.62 V). At commit 02fda05 the peaks at -6 dBFS were 0.248 FS in Y1 and
        0.434 FS in Y2 with no clipping, and at -3 dBFS Y2 reached 0.536 FS, still unclipped, with 70.59
        dB at OSR 32. The patch ``tests/faults/loop_keep_feedforward.patch`` keeps Cx on X through reset,
@@ -89,7 +89,7 @@ The findings and their state are listed below.
    * - R9
      - major
      - A loop run that aborts under a pending row reads as OPEN with exit 0, so CI stays green.
-     - ``avel.gate`` fails on any error item unless the reason of its pending row starts with
+     - ``avel.checks.gate`` fails on any error item unless the reason of its pending row starts with
        ``tool:``, and ``.ci/run`` runs it on every report.
      - ``tests/test_gate.py`` and the gate in ``.ci/run``. The review's own test (a patch that makes
        the loop post script exit 1) waits for the loop bench of step 7.
@@ -110,7 +110,7 @@ The findings and their state are listed below.
        ``tests/cases/capunits_c``. At commit 90ba0d2 the unit with its bit net cut read 0.12 fF (its
        wiring coupling alone) and the spread became 99.7 % without the command failing, while a
        truncated and a garbled netlist make it exit 1. The same bench gives ``mim_unit_spread`` on the extracted
-       ``avel_capunits_dac``. In ``avel.loop`` one Cs1 unit at 0 fF gave 25.65 dB at OSR 32 at commit
+       ``avel_capunits_dac``. In ``avel.model.loop`` one Cs1 unit at 0 fF gave 25.65 dB at OSR 32 at commit
        02fda05 (``tests/test_loop.py``). The loop bench that feeds measured units to the model waits
        for step 7.
 
@@ -137,8 +137,8 @@ The cases and their state are listed below.
      - No row judged a whole conversion at ss_hot or ff_cold. A slew-dependent settling error of 8 % at
        a 0.5 FS step lowered SINAD at OSR 32 from 68.1 to 59.5 dB in the review model.
      - The binding rows ``conversion_agreement`` and ``decision_delay`` judge ``tran``, and both
-       ``ota1_step`` and ``avel.loop`` take the 4 ns decision budget off f2.
-     - Partly covered. ``avel.loop`` shortens the f2 window by the decision delay, and
+       ``ota1_step`` and ``avel.model.loop`` take the 4 ns decision budget off f2.
+     - Partly covered. ``avel.model.loop`` shortens the f2 window by the decision delay, and
        ``tests/test_loop.py`` runs it with the OTA1 prototype figures at ss_hot. At commit 02fda05 a
        40 ns delay lowered SINAD at OSR 32 only from 68.13 to 68.05 dB, and at OSR 128 from 92.09 to
        86.74 dB. ``ota1_step`` (step 5) and both ``tran`` rows at three corners (step 8) are open.
@@ -160,9 +160,9 @@ The cases and their state are listed below.
      - major
      - OTA1 flicker noise was modelled as white, while reset does not store the OTA1 offset. 100 uV rms of
        in-band flicker noise caps SINAD at OSR 128 near 76 dB, where independent draws read about 87 dB.
-     - The flicker part of the OTA1 input noise from ``.noise`` enters ``avel.loop`` as one 1/f sequence
+     - The flicker part of the OTA1 input noise from ``.noise`` enters ``avel.model.loop`` as one 1/f sequence
        running across conversions, and the OTA1 pair area is part of the sizing study.
-     - Partly covered. ``avel.loop`` adds one 1/f sequence that runs across conversions and resets,
+     - Partly covered. ``avel.model.loop`` adds one 1/f sequence that runs across conversions and resets,
        and a sequence with exactly (100 uV)^2 below fs/256 gave 75.94 dB at OSR 128 at commit 02fda05
        (``tests/test_loop.py``). The OTA1 flicker amplitude from its own ``.noise`` run waits for step
        5.
@@ -186,7 +186,7 @@ The findings and their state are listed below.
      - Covered by
    * - T1
      - critical
-     - A decimated comparison of ``tran`` with ``avel.loop`` near the tone's peak cannot see a dead OTA1
+     - A decimated comparison of ``tran`` with ``avel.model.loop`` near the tone's peak cannot see a dead OTA1
        (0 counts at a DAC level) or an 8 % settling error (2 counts).
      - ``conversion_agreement`` compares every cycle's integrator change with the loop equations, at most
        1.5 % of FS, with the conversion midway between two DAC levels.
@@ -207,7 +207,7 @@ The findings and their state are listed below.
      - major
      - The loop bench holds neither the clock generator nor the sampling network, so it cannot measure
        the decision delay.
-     - The delay is measured in ``tran``, and ``avel.loop`` uses the 4 ns budget that the row holds.
+     - The delay is measured in ``tran``, and ``avel.model.loop`` uses the 4 ns budget that the row holds.
      - Open, step 8 (``decision_delay`` at three corners).
    * - T5
      - major

@@ -8,8 +8,8 @@ import klayout.db as kdb
 import pytest
 
 from avel import tech
-from avel.bootstrap import (BAND, DNWELL_ENCL_HOLE, NWELL_ENCL_DNWELL, PORTS, Part, bootstrap, on_grid)
-from avel.lef import abstract
+from avel.primitives.bootstrap import (BAND, DNWELL_ENCL_HOLE, NWELL_ENCL_DNWELL, PORTS, Part, bootstrap, on_grid)
+from avel.views.lef import abstract
 from netlist import devices
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,9 +5,9 @@
 import klayout.db as kdb
 import pytest
 
-import avel.capunits as capunits_module
+import avel.primitives.capunits as capunits_module
 from avel import tech
-from avel.capunits import TRACK_REACH, capunits, placement, smallest_pitch
+from avel.primitives.capunits import TRACK_REACH, capunits, placement, smallest_pitch
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 DAC = {"TA": [f"A{index}" for index in range(1, 9)], "TB": [f"B{index}" for index in range(1, 9)]}

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from avel.mirror_check import kit_section
+from avel.checks.mirror_check import kit_section
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCH   = ROOT / "benches" / "capunits_c.py"

@@ -11,8 +11,8 @@ import pytest
 from avel import tech
 from avel.cells import CELLS
 from avel.draw import Drawing
-from avel.guardring import WIDTH, claim_ring, guardring, outline
-from avel.symbol import read_ports
+from avel.primitives.guardring import WIDTH, claim_ring, guardring, outline
+from avel.views.symbol import read_ports
 from netlist import devices
 
 ROOT = Path(__file__).resolve().parent.parent

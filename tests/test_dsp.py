@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from avel import dsp
+from avel.model import dsp
 
 N = dsp.POINTS
 INDEX = np.arange(N)

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from avel import tech
-from avel.fet import check_size, fet
+from avel.primitives.fet import check_size, fet
 
 
 # ---- refusals ----------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from avel.gate import main
+from avel.checks.gate import main
 
 CASES = Path(__file__).parent / "cases" / "gate"
 
@@ -189,7 +189,7 @@ def test_two_good_reports_pass(capsys):
 
 
 def test_command_line_exit_status():
-    command = [sys.executable, "-m", "avel.gate",
+    command = [sys.executable, "-m", "avel.checks.gate",
                str(CASES / "open_fail_under_pending.json"), str(CASES / "verdict_fail.json")]
     result = subprocess.run(command, capture_output=True, text=True,
                             cwd=Path(__file__).parent.parent)
@@ -198,6 +198,6 @@ def test_command_line_exit_status():
 
 
 def test_command_line_without_reports_fails():
-    result = subprocess.run([sys.executable, "-m", "avel.gate"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "avel.checks.gate"], capture_output=True, text=True,
                             cwd=Path(__file__).parent.parent)
     assert result.returncode != 0

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from avel import kit
-from avel.mirror_check import KIT_LIBRARY, kit_section
+from avel.checks.mirror_check import KIT_LIBRARY, kit_section
 from avel.tech import KitError
 
 ROOT   = Path(__file__).resolve().parent.parent

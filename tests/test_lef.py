@@ -13,7 +13,7 @@ import pytest
 from avel import tech
 from avel.cells import CELLS
 from avel.draw import Drawing
-from avel.lef import HEADER, LefError, abstract, write_lef
+from avel.views.lef import HEADER, LefError, abstract, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -197,7 +197,7 @@ def test_missing_boundary_fails(tmp_path):
 
 def test_command_exits_non_zero_on_a_fault(tmp_path):
     gds = tiny(tmp_path, [PAD], [("met1", "A", 0.805, 0.5)])
-    run = subprocess.run([sys.executable, "-m", "avel.lef", str(gds), "tiny", str(tmp_path / "tiny.lef")],
+    run = subprocess.run([sys.executable, "-m", "avel.views.lef", str(gds), "tiny", str(tmp_path / "tiny.lef")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "has no met1 under it" in run.stderr

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from avel import dsp, loop
+from avel.model import dsp
+from avel.model import loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loop"
@@ -96,12 +97,12 @@ def test_first_code_is_four_for_every_input(source):
 
 def keep_feedforward(tmp_path):
     copy = tmp_path / "copy"
-    (copy / "avel").mkdir(parents=True)
-    shutil.copy(ROOT / "avel" / "loop.py", copy / "avel")
+    (copy / "avel" / "model").mkdir(parents=True)
+    shutil.copy(ROOT / "avel" / "model" / "loop.py", copy / "avel" / "model")
     patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    spec = importlib.util.spec_from_file_location("loop_keep_feedforward", copy / "avel" / "loop.py")
+    spec = importlib.util.spec_from_file_location("loop_keep_feedforward", copy / "avel" / "model" / "loop.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -6,9 +6,9 @@ import klayout.db as kdb
 import pytest
 
 from avel import tech
-from avel.fet import fet
-from avel.mirror import interdigitate, mirror
-from avel.pair import pair, patterns
+from avel.primitives.fet import fet
+from avel.primitives.mirror import interdigitate, mirror
+from avel.primitives.pair import pair, patterns
 
 
 def devices_on(spice, net):

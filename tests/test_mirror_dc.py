@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from avel.mirror_check import (CheckError, agrees, channel_modulation, compose,
+from avel.checks.mirror_check import (CheckError, agrees, channel_modulation, compose,
                                predicted_error_pct, read_figures, servo_held, simulate)
 
 ROOT   = Path(__file__).resolve().parent.parent

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from avel import kit, noise
-from avel.mirror_check import CheckError, read_figures, simulate
+from avel import kit
+from avel.model import noise
+from avel.checks.mirror_check import CheckError, read_figures, simulate
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "noise"

@@ -9,9 +9,9 @@ import pytest
 
 from avel import tech
 from avel.cells import avel_res_ladder
-from avel.resistor import (DEVICES, HEAD, NPC_ENCL, PSDM_ENCL, SLOT_LENGTH, SLOT_SPACE, SLOT_WIDTH,
+from avel.primitives.resistor import (DEVICES, HEAD, NPC_ENCL, PSDM_ENCL, SLOT_LENGTH, SLOT_SPACE, SLOT_WIDTH,
                            TAP_SPACE, URPM_ENCL, check_size, resistor)
-from avel.symbol import read_ports
+from avel.views.symbol import read_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE = "res_xhigh_po_0p35"

@@ -12,11 +12,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from avel import guardring as guardring_module
-from avel import rules, tech
+from avel.primitives import guardring as guardring_module
+from avel import tech
+from avel.checks import rules
 from avel.cells import CELLS
 from avel.draw import Drawing
-from avel.rules import RulesError, check, main
+from avel.checks.rules import RulesError, check, main
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "tests" / "cases" / "rules" / "make_cases.py"
@@ -465,7 +466,7 @@ def test_one_line_per_claim_then_a_summary(cases, capsys):
     (["res_good", "res_marker_garbled"], 2),
 ])
 def test_exit_status_of_the_command(cases, names, status):
-    done = subprocess.run([sys.executable, "-m", "avel.rules", *(str(cases[name]) for name in names)],
+    done = subprocess.run([sys.executable, "-m", "avel.checks.rules", *(str(cases[name]) for name in names)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == status, done.stdout + done.stderr
     assert done.stdout.splitlines()[-1].startswith("rules: ")

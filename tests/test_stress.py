@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from avel import stress
+from avel.checks import stress
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stress"

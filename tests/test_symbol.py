@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from avel.symbol import SymbolError, read_ports, symbol, write_symbol
+from avel.views.symbol import SymbolError, read_ports, symbol, write_symbol
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "symbol"
@@ -38,7 +38,7 @@ def test_fet_n_pins_left_then_right(tmp_path):
     assert [name for name, _ in found] == ["D", "G", "S", "B"]
     assert [x < 0 for _, x in found] == [True, True, False, False]
     assert text.splitlines()[0] == "v {xschem version=3.4.5 file_version=1.2}"
-    assert 'generated="avel.symbol from cells/avel_fet_n.spice"' in text.splitlines()[1]
+    assert 'generated="avel.views.symbol from cells/avel_fet_n.spice"' in text.splitlines()[1]
 
 
 def test_continuation_lines_hold_ports_and_parameters_are_left_out():
@@ -96,7 +96,7 @@ def test_random_bytes_fail(tmp_path):
 
 
 def test_command_exits_non_zero_on_a_fault(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "avel.symbol", str(CASES / "no_ends.spice"), "avel_case_open",
+    run = subprocess.run([sys.executable, "-m", "avel.views.symbol", str(CASES / "no_ends.spice"), "avel_case_open",
                           str(tmp_path / "open.sym")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "has no .ends" in run.stderr

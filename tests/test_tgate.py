@@ -8,9 +8,9 @@ import klayout.db as kdb
 import pytest
 
 from avel import tech
-from avel.lef import abstract
+from avel.views.lef import abstract
 from netlist import devices
-from avel.tgate import PORTS, tgate
+from avel.primitives.tgate import PORTS, tgate
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "avel_tgate_lvt.spice"

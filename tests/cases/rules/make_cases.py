@@ -14,11 +14,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from avel import fet as fet_module
+from avel.primitives import fet as fet_module
 from avel import tech
 from avel.draw import Drawing
-from avel.fet import fet
-from avel.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
+from avel.primitives.fet import fet
+from avel.primitives.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
 
 R = tech.RULES
 HERE = Path(__file__).resolve().parent

@@ -12,10 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
+from avel.checks.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
 from avel.tech import KitError
 
-ROOT   = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parents[2]
 DECK   = ROOT / "benches" / "sampling_noise.sp"
 CELLS  = [ROOT / "cells" / f"{name}.spice" for name in ("avel_bootstrap", "avel_tgate_lvt", "avel_capunits_dac")]
 LIMITS = ROOT / "signoff" / "modulator.limits.toml"
@@ -154,7 +154,7 @@ def cycle_noise_v2(result):
 # ---- command -----------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m avel.noise",
+    parser = argparse.ArgumentParser(prog="python3 -m avel.model.noise",
                                      description="sampled noise of one Cs1 side against kT/C")
     parser.add_argument("--unit", type=float, default=UNIT_UM, help="drawn side of one Cs1 unit, um")
     parser.add_argument("--corners", default="tt", help="comma-separated corner names")

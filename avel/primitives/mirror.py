@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from avel import tech
-from avel.fet import fet
+from avel.primitives.fet import fet
 
 UNIT_FINGERS = 2
 

@@ -669,7 +669,7 @@ def line(name, claim):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m avel.rules",
+    parser = argparse.ArgumentParser(prog="python3 -m avel.checks.rules",
                                      description="prove the guard-ring and dummy claims of layouts")
     parser.add_argument("gds", nargs="+", help="layouts to check, one top cell each")
     args = parser.parse_args(argv)
@@ -679,11 +679,11 @@ def main(argv=None):
         try:
             name, claims = check(path)
         except RulesError as error:
-            print(f"avel.rules: {error}", file=sys.stderr)
+            print(f"avel.checks.rules: {error}", file=sys.stderr)
             counts["error"] += 1
             continue
         except Exception as error:
-            print(f"avel.rules: {path}: check crashed ({type(error).__name__}: {error})", file=sys.stderr)
+            print(f"avel.checks.rules: {path}: check crashed ({type(error).__name__}: {error})", file=sys.stderr)
             counts["error"] += 1
             continue
         counts["cells"] += 1

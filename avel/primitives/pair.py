@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from avel import tech
 from avel.draw import Drawing
-from avel.fet import device_lines, fet
-from avel.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
+from avel.primitives.fet import device_lines, fet
+from avel.primitives.guardring import METAL, WIDTH, claim_ring, guardring, opening_around, outline
 
 R = tech.RULES
 

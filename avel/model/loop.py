@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from avel import dsp
+from avel.model import dsp
 
-ROOT   = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "modulator.limits.toml"
 
 # ---- timing ------------------------------------------------------------------
@@ -549,7 +549,7 @@ def swing_limited(vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m avel.loop", description="Figures of the loop model")
+    parser = argparse.ArgumentParser(prog="python -m avel.model.loop", description="Figures of the loop model")
     parser.add_argument("--bench", action="store_true", help="also time 1024 conversions at each OSR")
     args = parser.parse_args(argv)
 

@@ -35,9 +35,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from avel import tech
-from avel.mirror_check import CheckError, kit_section, simulate
+from avel.checks.mirror_check import CheckError, kit_section, simulate
 
-ROOT      = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parents[2]
 CELL      = "avel_bootstrap"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
 DECK      = ROOT / "benches" / "bootstrap_stress.sp"
@@ -480,7 +480,7 @@ def read_text(path):
 # ---- command -----------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m avel.stress",
+    parser = argparse.ArgumentParser(prog="python3 -m avel.checks.stress",
                                      description="device voltages of the bootstrapped switch")
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     parser.add_argument("--deck", default=str(DECK))

@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from avel import tech
 from avel.draw import Drawing
-from avel.fet import Fet, device_lines, fet
+from avel.primitives.fet import Fet, device_lines, fet
 
 R = tech.RULES
 

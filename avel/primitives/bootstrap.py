@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from avel import tech
-from avel.capunits import MODEL as MIM, SIZE as UNIT, capunits
+from avel.primitives.capunits import MODEL as MIM, SIZE as UNIT, capunits
 from avel.draw import Drawing, contacts_column, contacts_row
-from avel.fet import Fet, device_lines, fet
-from avel.tgate import claim_net
+from avel.primitives.fet import Fet, device_lines, fet
+from avel.primitives.tgate import claim_net
 
 R = tech.RULES
 

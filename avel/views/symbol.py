@@ -121,7 +121,7 @@ def symbol(spice_path, cell_name):
     lines = [
         VERSION,
         f'K {{type=primitive format="@name @pinlist @symname" template="name=x1" '
-        f'generated="avel.symbol from {source}"}}',
+        f'generated="avel.views.symbol from {source}"}}',
         "G {}",
         "V {}",
         "S {}",
@@ -157,7 +157,7 @@ def write_symbol(spice_path, cell_name, sym_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m avel.symbol", description="write the xschem symbol of a cell")
+    parser = argparse.ArgumentParser(prog="python3 -m avel.views.symbol", description="write the xschem symbol of a cell")
     parser.add_argument("spice", help="netlist that holds the subcircuit")
     parser.add_argument("cell", help="subcircuit name")
     parser.add_argument("out", help="symbol file to write")
@@ -165,7 +165,7 @@ def main(argv=None):
     try:
         write_symbol(args.spice, args.cell, args.out)
     except SymbolError as error:
-        print(f"avel.symbol: {error}", file=sys.stderr)
+        print(f"avel.views.symbol: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,12 +1,12 @@
 # ==============================================================================
-# sizing.py    reader of the committed study results
+# __init__.py    reader of the committed study results
 # ==============================================================================
 
 import math
 import tomllib
 from pathlib import Path
 
-FOLDER = Path(__file__).resolve().parent.parent / "sizing"
+FOLDER = Path(__file__).resolve().parents[2] / "sizing"
 
 
 class SizingError(Exception):

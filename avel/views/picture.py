@@ -5,7 +5,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 import klayout.lay as klay  # noqa: E402
 
@@ -45,13 +45,13 @@ def render(gds, png, width=1600, height=1000):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 2:
-        print("usage: python -m avel.picture LAYOUT.gds OUT.png", file=sys.stderr)
+        print("usage: python -m avel.views.picture LAYOUT.gds OUT.png", file=sys.stderr)
         return 2
     render(args[0], args[1])
     return 0
 
 
-# klayout -zz -rd gds=IN.gds -rd png=OUT.png -r avel/picture.py
+# klayout -zz -rd gds=IN.gds -rd png=OUT.png -r avel/views/picture.py
 if "gds" in globals() and "png" in globals():
     render(globals()["gds"], globals()["png"])
 elif __name__ == "__main__":

@@ -127,7 +127,7 @@ def gate(path, out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m avel.gate",
+    parser = argparse.ArgumentParser(prog="python3 -m avel.checks.gate",
                                      description="fail on sign-off reports with errors")
     parser.add_argument("reports", nargs="+", help="build/signoff/NAME/report.json")
     args = parser.parse_args(argv)

@@ -75,7 +75,7 @@ against predictions of +1.29 % and -1.29 %, and a copy of the bench with the two
 ### 2.2 Guard rings and dummies
 
 Extraction cannot see a guard ring or a dummy, so each cell that promises one carries a marker, and
-`make check-rules` runs `python3 -m avel.rules` over every layout in `build/gds/`. The markers are listed
+`make check-rules` runs `python3 -m avel.checks.rules` over every layout in `build/gds/`. The markers are listed
 below.
 
 | Layer | Text        | Claim                                                                             |
@@ -232,7 +232,7 @@ discharge cascode fails it with 2.47 V across the other, which `tests/test_stres
 
 ### 3.1 Loop model
 
-`avel.loop` is the discrete-time model of the loop, one clock cycle at a time. It is vectorised over the
+`avel.model.loop` is the discrete-time model of the loop, one clock cycle at a time. It is vectorised over the
 conversions, so 1024 conversions of a tone run together. Each cycle follows the phases of the modulator.
 In f1 the comparators latch Y2 after Cyi has dumped Y1 into Cf2, and in f2 Cs1 moves X - V into Cf1.
 The first cycle of each conversion is the reset cycle, in which Cf1 and Cf2 are shorted and the input
@@ -254,7 +254,7 @@ missing a field fails. They are listed below.
 Each side is a half circuit, so a mismatched or open unit gives its real DAC level error. Finite gain
 enters by charge conservation at the summing node, and each phase settles with one pole behind a slew
 limit. Charge that has not moved by the end of a phase is lost, and the outputs clip at the swing. The
-decimator is a cascade of two integrators read before each reset (`avel.dsp`), and the spectrum is a
+decimator is a cascade of two integrators read before each reset (`avel.model.dsp`), and the spectrum is a
 1024-point DFT with a rectangular window, the DC bin excluded and the tone in bin 7.
 
 The figures below were printed by `make loop-report` at commit 02fda05 with ideal blocks at 1.8 V and a
@@ -299,7 +299,7 @@ noise of exactly known power, within 0.1 dB for SINAD and SFDR. 1024 conversions
 bootstrapped switch and eight unit gates (`avel_tgate_lvt`) into the eight Cs1 units, whose top plate
 goes to VCM through one more unit gate. A 60 fF capacitor stands in for the OTA1 input until OTA1
 exists. The boost capacitor of an on switch has no DC path, so a 10 MOhm resistor holds it at the charge
-that the off phase leaves. `avel.noise` runs the deck, integrates the output noise of the mean voltage
+that the off phase leaves. `avel.model.noise` runs the deck, integrates the output noise of the mean voltage
 across the units, and measures the array capacitance by an AC current in the same run.
 
 The run of `make check-noise` at commit 02fda05, with the chosen unit of 3.5 um, gave the figures below.
@@ -312,7 +312,7 @@ The run of `make check-noise` at commit 02fda05, with the chosen unit of 3.5 um,
 The `.noise` figure misses the 10 % agreement with kT/C. One switch at a time into 1 pF, a resistor gives
 0.999 of kT/C while the kit's LVT devices give 0.73 to 0.88 (`tests/cases/noise/single_switch.sp`). A
 network at equilibrium must give exactly kT/C, so the kit's channel noise at zero drain-source voltage
-reads low. `avel.loop` therefore takes the larger of the two figures, four events a cycle (two phases,
+reads low. `avel.model.loop` therefore takes the larger of the two figures, four events a cycle (two phases,
 two sides). The f2 event is taken equal to the f1 sample until the DAC switches and OTA1 exist. The miss
 stays on `signoff/pending` and in `tests/test_noise.py` as an expected failure, and `make check-noise`
 fails.
@@ -327,7 +327,7 @@ corner, a noise 86 dB below the -6 dBFS tone at OSR 128 at ss_hot needs a unit o
 
 `make study-unitcap` runs Optuna's TPE sampler (seed 1 and 2 for its two workers, 32 trials, sizes from 2
 to 12 um in steps of 0.05 um), starting with the hand size. Each size runs the noise deck at tt and ss_hot
-and 40 mismatch samples of `avel.loop` at tt. A sample draws every unit from the kit's MIM mismatch
+and 40 mismatch samples of `avel.model.loop` at tt. A sample draws every unit from the kit's MIM mismatch
 (0.0047 over the widened side) and every threshold with 10 mV sigma. The study minimises the area of the
 two capacitor arrays (52 units in 6 x 6 and 5 x 4 blocks, each inside a dummy ring) subject to two
 constraints. Every sample must reach 64 dB at OSR 32, 6 dB over the row, and the thermal noise must stay
@@ -385,7 +385,7 @@ study and writes `sizing/unit_cap.toml` again. None of them runs in CI, whose te
 
 A design is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on `signoff/pending`, the project's list of open items. Because a bench that
-crashes under a pending row still reads as OPEN, each report is also passed to `python3 -m avel.gate`,
+crashes under a pending row still reads as OPEN, each report is also passed to `python3 -m avel.checks.gate`,
 which fails on any error item unless the reason of its pending row starts with `tool:`. CI runs the same
 steps from a fresh clone with `.ci/run`, with `make check-rules` between the tests and the sign-off, and
 prints the pending list.
@@ -399,7 +399,13 @@ The repository is laid out as follows.
 
 | Path                | Contents                                                                     |
 |---------------------|------------------------------------------------------------------------------|
-| `avel/`             | Python package (tech rules, primitives, blocks, LEF and symbol writers, rule script, loop, DSP, sizing) |
+| `avel/`             | Python package: `tech`, `draw`, `kit`, `cells` and `build` at the top        |
+| `avel/primitives/`  | fet, mirror, pair, tgate, bootstrap, capunits, resistor, guardring           |
+| `avel/blocks/`      | OTAs and the later blocks of the modulator and the bias                      |
+| `avel/views/`       | LEF, symbol and picture writers                                              |
+| `avel/checks/`      | rule script, device-voltage check, report gate, mirror bench check           |
+| `avel/model/`       | loop model, decimator and spectrum, sampled noise                            |
+| `avel/sizing/`      | reader of the committed sizes, hand equations and the Optuna studies         |
 | `cells/`            | SPICE netlist of every cell (the schematics)                                 |
 | `benches/`          | ngspice decks and bench commands                                             |
 | `va/`               | Verilog-A models                                                             |
