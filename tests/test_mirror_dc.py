@@ -258,3 +258,12 @@ def test_servo_just_inside_limit(error):
 def test_servo_just_past_limit(error):
     assert not servo_held(servo(error, 0), 1.8, 0.15)
     assert not servo_held(servo(0, error), 1.8, 0.15)
+
+
+def test_figure_named_error_is_read_and_an_error_line_still_fails():
+    log = "error_pct = 0.05\nerror71_pct=0.04\n"
+    assert read_figures(log, ["error_pct", "error71_pct"]) == {"error_pct": 0.05, "error71_pct": 0.04}
+    with pytest.raises(CheckError, match="reported an error"):
+        read_figures(log + "Error: no such vector error_pct\n", ["error_pct", "error71_pct"])
+    with pytest.raises(CheckError, match="reported an error"):
+        read_figures(log + "error on line 12 : x = 1\n", ["error_pct", "error71_pct"])

@@ -11,6 +11,7 @@ from pathlib import Path
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 AGREEMENT   = 0.2
 SERVO_LIMIT = 1e-3
+FIGURE      = re.compile(r"\s*\w+\s*=\s*\S")
 
 # Same settings as the sign-off runs. HOME is pointed at the run folder, so a
 # user's own ~/.spiceinit never takes part.
@@ -31,8 +32,9 @@ class CheckError(Exception):
 
 def read_figures(log, names):
     """Return {name: value} for lines "name = number", each printed exactly once."""
+    # A figure may be named error_..., so only a line that is no figure counts
     for line in log.splitlines():
-        if line.strip().lower().startswith("error"):
+        if line.strip().lower().startswith("error") and not FIGURE.match(line):
             raise CheckError(f"ngspice reported an error: {line.strip()}")
 
     figures = {}
