@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -42,6 +42,20 @@ loop-report:
 study-unitcap:
 	rm -rf build/unitcap
 	$(PYTHON) -m avel.sizing.unitcap --out build/unitcap --workers 2
+
+# ---- OTA sizing --------------------------------------------------------------
+# the study writes sizing/ota.toml, and ota-cells writes both schematics from it
+
+gmid:
+	$(PYTHON) -m avel.sizing.gmid
+
+study-ota:
+	rm -rf build/ota_study
+	$(PYTHON) -m avel.sizing.ota_study --out build/ota_study --workers 4
+	$(PYTHON) -m avel.blocks.ota
+
+ota-cells:
+	$(PYTHON) -m avel.blocks.ota
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy

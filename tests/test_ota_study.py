@@ -48,6 +48,14 @@ def test_every_choice_is_a_valid_size():
             study.sizes_of(dict(base, **{name: value}))
 
 
+def test_starts_join_the_grid():
+    sizes = replace(ota.read_sizes(), w_nbias=0.86, nf_nc=18)
+    grid = study.choices_with([sizes])
+    assert 0.86 in grid["w_nbias"] and 18 in grid["nf_nc"]
+    assert grid["w_nbias"] == sorted(grid["w_nbias"])
+    assert set(study.CHOICES["l_pc"]) <= set(grid["l_pc"])
+
+
 def test_gate_area_by_hand():
     sizes = ota.read_sizes()
     s = sizes
@@ -82,6 +90,12 @@ def test_constraints_take_the_worst_corner_in_either_order(order):
 ])
 def test_just_past_each_margin_is_infeasible(field, value):
     assert not study.feasible({"tt": corner(), "ss_hot": corner(**{field: value})})
+
+
+@pytest.mark.parametrize("margin, ok", [(-0.0001, False), (0.0, True)])
+def test_crossing_margin_counts(margin, ok):
+    figures = {"tt": corner(), "ss_cold": study.Crossing(margin_v=margin, margin_group="tail_mid", cpu_s=0.1)}
+    assert study.feasible(figures) == ok
 
 
 def test_no_corner_fails():

@@ -17,6 +17,7 @@ from pathlib import Path
 from avel import kit
 from avel.blocks import ota
 from avel.checks.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
+from avel.sizing import SizingError, gmid, hand
 from avel.tech import KitError
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -34,6 +35,10 @@ CURRENT_UA   = 120.0
 CM_ERROR_V   = 0.010
 MARGIN_V     = 0.0
 CORNERS      = ("tt", "ss_hot", "ff_cold")
+
+# The tail of the LVT pair has least room at ss, -40 C and 1.62 V, where the
+# input common mode is 0.81 V, so the swing deck also runs there.
+CROSSING = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high", "cap": "high"}
 SEED         = 1
 TRIALS       = 48
 STARTUP      = 12
@@ -122,6 +127,13 @@ class Corner:
     cpu_s:        float
 
 
+@dataclass
+class Crossing:
+    margin_v:     float
+    margin_group: str
+    cpu_s:        float
+
+
 def run_deck(name, cell, corner, folder, pdk_root):
     deck = (BENCHES / f"{name}.sp").read_text()
     text = assemble(deck_body(deck), kit.header(corner, pdk_root), [cell], corner)
@@ -152,11 +164,25 @@ def evaluate_corner(sizes, corner, folder, pdk_root):
         cpu_s=cpu_ac + cpu_swing + cpu_step)
 
 
+def crossing_margin(sizes, folder, pdk_root, corner=CROSSING):
+    """Least saturation margin of the swing deck at the cold crossing, and its group."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "avel_ota1.spice"
+    cell.write_text(ota.cell_text("avel_ota1", sizes, False))
+    swing, cpu = run_deck("ota1_swing", cell, corner, folder / "ota1_swing", pdk_root)
+    margins = {name: value for name, value in swing.items() if name.startswith("margin_")}
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst.removeprefix("margin_"), cpu
+
+
 def evaluate(sizes, folder, pdk_root, limits=LIMITS, corners=CORNERS):
     result = {}
     for name in corners:
         corner = kit.corner_named(limits, name)
         result[name] = evaluate_corner(sizes, corner, Path(folder) / name, pdk_root)
+    margin, group, cpu = crossing_margin(sizes, Path(folder) / CROSSING["name"], pdk_root)
+    result[CROSSING["name"]] = Crossing(margin_v=margin, margin_group=group, cpu_s=cpu)
     return result
 
 
@@ -164,13 +190,13 @@ def evaluate(sizes, folder, pdk_root, limits=LIMITS, corners=CORNERS):
 
 def constraints(figures):
     """Values that are at most zero when every corner meets its margin."""
-    corners = list(figures.values())
+    corners = [corner for corner in figures.values() if isinstance(corner, Corner)]
     if not corners:
         raise StudyError("no corner was evaluated")
     return [
         GAIN_DB - min(corner.gain_db for corner in corners),
         max(corner.error_pct for corner in corners) - ERROR_PCT,
-        MARGIN_V - min(corner.margin_v for corner in corners),
+        MARGIN_V - min(corner.margin_v for corner in figures.values()),
         max(corner.current_ua for corner in corners) - CURRENT_UA,
         max(abs(corner.cm_error_v) for corner in corners) - CM_ERROR_V,
     ]
@@ -186,12 +212,21 @@ def storage(out):
     return f"sqlite:///{Path(out).resolve() / 'study.db'}"
 
 
-def suggest(trial):
-    return {name: trial.suggest_categorical(name, choices) for name, choices in CHOICES.items()}
+def choices_with(starts):
+    """The search grid with every starting value added, so an enqueued start is on it."""
+    grid = {name: set(values) for name, values in CHOICES.items()}
+    for start in starts:
+        for name, value in params_of(start).items():
+            grid[name].add(value)
+    return {name: sorted(values) for name, values in grid.items()}
 
 
-def objective(trial, out, worker, pdk_root):
-    params = suggest(trial)
+def suggest(trial, grid):
+    return {name: trial.suggest_categorical(name, choices) for name, choices in grid.items()}
+
+
+def objective(trial, out, worker, pdk_root, grid):
+    params = suggest(trial, grid)
     try:
         sizes = sizes_of(params)
     except StudyError:
@@ -215,14 +250,14 @@ def constraints_of(trial):
     return trial.user_attrs.get("constraints", [1.0] * 5)
 
 
-def work(out, worker, trials, pdk_root):
+def work(out, worker, trials, pdk_root, grid):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=SEED + worker, n_startup_trials=STARTUP,
                                          constraints_func=constraints_of)
     study = optuna.load_study(study_name=STUDY, storage=storage(out), sampler=sampler)
-    study.optimize(lambda trial: objective(trial, out, worker, pdk_root), n_trials=trials)
+    study.optimize(lambda trial: objective(trial, out, worker, pdk_root, grid), n_trials=trials)
 
 
 def search(out, pdk_root, starts, workers=WORKERS, trials=TRIALS):
@@ -241,7 +276,8 @@ def search(out, pdk_root, starts, workers=WORKERS, trials=TRIALS):
     left = trials - len(done)
     shares = [left // workers + (1 if index < left % workers else 0) for index in range(workers)]
     context = multiprocessing.get_context("spawn")
-    processes = [context.Process(target=work, args=(out, index, share, pdk_root))
+    grid = choices_with(starts)
+    processes = [context.Process(target=work, args=(out, index, share, pdk_root, grid))
                  for index, share in enumerate(shares) if share > 0]
     for process in processes:
         process.start()
@@ -304,16 +340,23 @@ def sizing_text(sizes, figures, hand, trials, revision):
     ]
     for name, corner in figures.items():
         lines += ["", f"[corner.{name}]"]
-        lines += [row(item.name, getattr(corner, item.name)) for item in fields(Corner) if item.name != "cpu_s"]
+        lines += [row(item.name, getattr(corner, item.name)) for item in fields(corner) if item.name != "cpu_s"]
     return "\n".join(lines) + "\n"
 
 
-def read_hand(path):
-    """Hand sizes from a TOML file with an [ota1] table."""
+def read_start(path):
+    """Starting sizes from a TOML file with an [ota1] table."""
     try:
         return ota.read_sizes(path)
     except ota.OtaError as error:
-        raise StudyError(f"hand sizes: {error}")
+        raise StudyError(f"starting sizes: {error}")
+
+
+def hand_sizes(pdk_root):
+    try:
+        return hand.size(gmid.read_table(), hand.budget(pdk_root)).sizes
+    except (SizingError, KitError, ota.OtaError) as error:
+        raise StudyError(f"hand sizing: {error}")
 
 
 # ---- command -----------------------------------------------------------------
@@ -323,8 +366,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "ota_study"))
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--trials", type=int, default=TRIALS)
-    parser.add_argument("--hand", required=True, help="TOML file of the hand sizes, an [ota1] table")
-    parser.add_argument("--start", action="append", default=[], help="more starting sizes, same form")
+    parser.add_argument("--start", action="append", default=[], help="more starting sizes, an [ota1] table")
     parser.add_argument("--sizing", default=str(SIZING))
     args = parser.parse_args(argv)
 
@@ -337,12 +379,13 @@ def main(argv=None):
         return 1
 
     try:
-        hand = read_hand(args.hand)
-        starts = [hand] + [read_hand(path) for path in args.start]
+        hand = hand_sizes(pdk_root)
+        starts = [hand] + [read_start(path) for path in args.start]
         trials = search(args.out, pdk_root, starts, args.workers, args.trials)
         chosen = choose(trials)
         sizes = sizes_of(chosen.params)
-        figures = {name: Corner(**values) for name, values in chosen.user_attrs["figures"].items()}
+        figures = {name: (Corner if "gain_db" in values else Crossing)(**values)
+                   for name, values in chosen.user_attrs["figures"].items()}
         Path(args.sizing).write_text(sizing_text(sizes, figures, hand, len(trials), commit()))
     except (StudyError, CheckError, KitError) as error:
         print(f"ota_study: {error}")
@@ -357,7 +400,7 @@ def main(argv=None):
     print(f"gate_um2 = {chosen.value:.2f}")
     print(f"chosen_trial = {chosen.number}")
     for name, corner in figures.items():
-        for item in fields(Corner):
+        for item in fields(corner):
             value = getattr(corner, item.name)
             print(f"{name}_{item.name} = {value if isinstance(value, str) else f'{value:.6g}'}")
     print(f"cpu_minutes = {cpu / 60:.1f}")
