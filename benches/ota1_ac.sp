@@ -3,7 +3,9 @@ ota1_ac: avel_ota1 open-loop differential gain, CMFB from an ideal common-mode s
 * ota1_ac.sp    open-loop gain of OTA1 with the CMFB closed
 * ==============================================================================
 
-.param cload = 270f
+.param cload  = 270f
+.param period = 160n
+.param cs_um  = 2.0
 
 * ---- supply and reference ----------------------------------------------------
 * The reference diode stands for the ibias pin of avel_dsm, with the 10 uA
@@ -35,6 +37,17 @@ VRSTB   rstb 0 {vdd}
 XDUT    inp inm outp outm vcm vbp rst rstb ph1 ph1b ph2 ph2b vdd 0 avel_ota1
 BCMC    xdut.cmc 0 V = max(0, min({vdd}, v(xdut.vbn) + (v(outp) + v(outm)) / 2 - v(vcm)))
 
+* ---- DC equivalent of the CS reset ------------------------------------------
+* CS is reset to VCM in PH2 and rejoined in PH1, which draws CS times the
+* output's distance from VCM every period. Each output therefore sees one
+* period over CS to VCM. A probe unit of the CS size gives CS at the corner
+* before the resistors are set.
+
+RSCP    outp vcm 1e12
+RSCM    outm vcm 1e12
+XPROBE  probe 0 sky130_fd_pr__cap_mim_m3_1 W={cs_um} L={cs_um}
+VPROBE  probe 0 dc 0 ac 1
+
 * ---- DC feedback and load ----------------------------------------------------
 * Each input takes its DC level from the opposite output through 1 GH, so the
 * input common mode is the output common mode, as in reset.
@@ -49,6 +62,12 @@ CLP     outp 0 {cload}
 CLM     outm 0 {cload}
 
 .control
+ac lin 1 1meg 1meg
+let cs_ff  = mag(i(vprobe)) / (2 * pi * 1meg) * 1e15
+let rsc    = 160n / (cs_ff * 1e-15)
+print cs_ff
+alter rscp = $&rsc
+alter rscm = $&rsc
 op
 let cm_v     = (v(outp) + v(outm)) / 2
 let cm_error = cm_v - v(vcm)

@@ -69,6 +69,7 @@ foreach sign 1 0 -1
   end
 end
 echo "runs: three operating points"
+rusage time
 .endc
 
 .end

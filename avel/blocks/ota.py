@@ -22,7 +22,8 @@ REF_FINGERS = 4
 # Bias branches of OTA1 take two PMOS fingers each
 BIAS_FINGERS = 2
 
-GRID_UM = 0.005
+GRID_UM      = 0.005
+MIM_LEAST_UM = 1.0
 
 # Drain and source extension of a finger for the schematic's junction areas
 EXTENSION_UM = 0.29
@@ -65,7 +66,8 @@ class Sizes:
     l_nbias:  float
     w_pbias:  float
     l_pbias:  float
-    cmfb_um:  float
+    cc_um:    float
+    cs_um:    float
     w_sw:     float
     w_rst:    float
 
@@ -110,6 +112,10 @@ class Sizes:
             raise OtaError("nf_tail must be a multiple of 4, so that OTA2's sinks stay whole")
         if self.nf_sink < 2:
             raise OtaError(f"the PMOS sources of {self.top_ua:g} uA leave no sink current beside half the tail")
+        for name in ("cc_um", "cs_um"):
+            if getattr(self, name) < MIM_LEAST_UM * math.sqrt(2):
+                raise OtaError(f"{name} must be at least {MIM_LEAST_UM * math.sqrt(2):.3f} um, so that OTA2's "
+                               f"half stays at {MIM_LEAST_UM:g} um")
         for name in ("w_in", "w_n", "w_nc", "w_p", "w_pc", "w_nbias", "w_pbias", "w_sw", "w_rst"):
             if getattr(self, name) < 0.84:
                 raise OtaError(f"{name} must be at least 0.84 um, so that OTA2's half stays at 0.42 um")
@@ -210,10 +216,12 @@ def netlist(name, sizes, half=False):
     out.fet("MDP", "pfet", "VBPC", "VBPC", "VDD", "VDD", s.w_pbias, s.l_pbias, 1)
 
     out.label("CMFB, CC across the outputs, CS refreshed in PH2 and joined in PH1")
-    out.mim("CCP", "OUTP", "CMC", s.cmfb_um)
-    out.mim("CCM", "OUTM", "CMC", s.cmfb_um)
-    out.mim("CSP", "SOP", "SCP", s.cmfb_um)
-    out.mim("CSM", "SOM", "SCM", s.cmfb_um)
+    # CS is reset every period, so it loads each output like a resistor of a
+    # period over CS. It is kept small, because that load lowers the gain.
+    out.mim("CCP", "OUTP", "CMC", s.cc_um)
+    out.mim("CCM", "OUTM", "CMC", s.cc_um)
+    out.mim("CSP", "SOP", "SCP", s.cs_um)
+    out.mim("CSM", "SOM", "SCM", s.cs_um)
     out.tgate("SW1", "OUTP", "SOP", "PH1", "PH1B", s.w_sw)
     out.tgate("SW2", "OUTM", "SOM", "PH1", "PH1B", s.w_sw)
     out.tgate("SW3", "CMC", "SCP", "PH1", "PH1B", s.w_sw)

@@ -53,6 +53,7 @@ WIDTH_STEP = 0.01
 
 # Kept from the first cut, since no budget here sets them
 W_SW  = 1.0
+CS_UM = 2.0
 W_RST = 1.0
 
 BIAS_FINGERS = ota.BIAS_FINGERS
@@ -281,7 +282,7 @@ def size(table, plan):
         w_in=w_in, l_in=L_IN, nf_in=nf_in, w_n=w_n, l_n=L_N, nf_tail=nf_tail,
         w_nc=w_n, l_nc=l_nc, nf_nc=nf_nc, w_p=W_P, l_p=L_P, nf_top=nf_top,
         w_pc=w_p, l_pc=l_pc, nf_pc=nf_pc, w_nbias=w_nbias, l_nbias=l_nbias,
-        w_pbias=w_pbias, l_pbias=l_pbias, cmfb_um=plan.unit_um, w_sw=W_SW, w_rst=W_RST)
+        w_pbias=w_pbias, l_pbias=l_pbias, cc_um=plan.unit_um, cs_um=CS_UM, w_sw=W_SW, w_rst=W_RST)
     try:
         sizes.validate()
     except ota.OtaError as error:

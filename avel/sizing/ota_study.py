@@ -46,8 +46,9 @@ WORKERS      = 4
 STUDY        = "ota1"
 
 # Fixed sizes: the PMOS unit is the ibias reference diode's, and the CMFB
-# capacitors are one unit of the capacitor primitive.
-FIXED = {"w_p": 3.0, "l_p": 1.0, "cmfb_um": 3.5, "w_sw": 1.0, "w_rst": 1.0}
+# capacitors CC are one unit of the capacitor primitive. CS is smaller, because
+# its reset each period loads the outputs.
+FIXED = {"w_p": 3.0, "l_p": 1.0, "cc_um": 3.5, "cs_um": 2.0, "w_sw": 1.0, "w_rst": 1.0}
 
 CHOICES = {
     "w_in":    [1.0, 1.5, 2.0, 3.0, 4.0],
