@@ -61,7 +61,7 @@ foreach sign 1 0 -1
   echo "margin_pcas_$side = $&m_pcas"
   echo "margin_ncas_$side = $&m_ncas"
   echo "margin_sink_$side = $&m_sink"
-  if sign = 0
+  if k = 3
     let gm_finger = @m.xdut.xmip1.msky130_fd_pr__nfet_01v8_lvt[gm]
     let idd = -i(vsupply) - 10u
     echo "gm_finger_us = $&gm_finger"

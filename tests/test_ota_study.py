@@ -14,7 +14,8 @@ from avel.sizing import ota_study as study
 
 def corner(**values):
     base = dict(gain_db=65.0, ugf_hz=1e8, cm_error_v=0.001, current_ua=110.0, gm_us=300.0, margin_v=0.05,
-                margin_group="pcas_pos", error_pct=0.02, error71_pct=0.02, error25_pct=0.01, cpu_s=1.0)
+                margin_group="pcas_pos", error_pct=0.02, large_pct=0.02, quarter_pct=0.01, slew_v_us=50.0,
+                cpu_s=1.0)
     base.update(values)
     return study.Corner(**base)
 

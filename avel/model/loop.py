@@ -528,6 +528,39 @@ def ideal_sqnr_holds(osr, sinad_db):
     return low <= sinad_db <= high
 
 
+# ---- f2 step of OTA1 ---------------------------------------------------------
+
+STEP_SHIFT_LSB = 0.25             # limit of quant_thresholds
+STEP_OSRS      = (32, 128)
+
+
+def shifted_thresholds(vdd, shift_lsb):
+    """The ideal thresholds, each moved shift_lsb of the LSB VDD/8 towards zero."""
+    finite(vdd, "vdd", low=0, open_low=True)
+    finite(shift_lsb, "shift_lsb", low=0)
+    if shift_lsb >= 0.5:
+        raise LoopError(f"a shift of {shift_lsb} LSB would carry the inner thresholds across zero")
+    return tuple(value - math.copysign(shift_lsb * vdd / 8, value) for value in ideal_thresholds(vdd))
+
+
+def largest_step_fs(result):
+    """Largest change of Y1 across one f2 of any conversion, as a share of FS."""
+    y1 = np.asarray(result.y1, dtype=float)
+    if y1.ndim != 2 or y1.shape[1] < 2 or y1.shape[0] < 1:
+        raise LoopError(f"Y1 must be conversions x cycles, not of shape {y1.shape}")
+    if not np.all(np.isfinite(y1)):
+        raise LoopError("a Y1 value is not finite")
+    return float(np.abs(np.diff(y1, axis=1)).max()) / result.params.vdd
+
+
+def ota1_step_fs(vdd=1.8, shift_lsb=STEP_SHIFT_LSB, osrs=STEP_OSRS, dbfs=DBFS):
+    """Largest f2 step of the tone with ideal blocks and shifted thresholds, over the OSRs."""
+    if not osrs:
+        raise LoopError("no OSR to run")
+    params = replace(LoopParams.ideal(vdd=vdd), thresholds_v=shifted_thresholds(vdd, shift_lsb))
+    return max(largest_step_fs(simulate(params, osr, dbfs=dbfs)) for osr in osrs)
+
+
 # ---- command -----------------------------------------------------------------
 
 def corner_vdd(name, limits=LIMITS):
@@ -561,6 +594,7 @@ def main(argv=None):
         result = simulate(ideal, osr)
         show(f"ideal_sinad{osr}_db", result.sinad_db)
         show(f"ideal_sfdr{osr}_db", result.sfdr_db)
+    show("ota1_step_fs", ota1_step_fs())
 
     vdd = corner_vdd("ss_hot")
     limited = swing_limited(vdd)

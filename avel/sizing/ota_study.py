@@ -74,7 +74,8 @@ DECKS = {
     "ota1_ac":    ("gain_db", "ugf_hz", "cm_error", "idd_ua"),
     "ota1_swing": tuple(f"margin_{group}_{side}" for group in ("pair", "tail", "top", "pcas", "ncas", "sink")
                         for side in ("pos", "mid", "neg")) + ("gm_finger_us", "idd_ua"),
-    "ota1_step":  ("error71_pct", "error25_pct", "error_pct", "step71_v", "step25_v"),
+    "ota1_step":  ("large_error_pct", "quarter_error_pct", "error_pct", "large_step_v", "quarter_step_v",
+                   "slew_v_per_us"),
 }
 
 
@@ -123,8 +124,9 @@ class Corner:
     margin_v:     float
     margin_group: str
     error_pct:    float
-    error71_pct:  float
-    error25_pct:  float
+    large_pct:    float
+    quarter_pct:  float
+    slew_v_us:    float
     cpu_s:        float
 
 
@@ -161,7 +163,7 @@ def evaluate_corner(sizes, corner, folder, pdk_root):
         gain_db=ac["gain_db"], ugf_hz=ac["ugf_hz"], cm_error_v=ac["cm_error"], current_ua=ac["idd_ua"],
         gm_us=swing["gm_finger_us"] * 1e6 * sizes.nf_in, margin_v=margins[worst],
         margin_group=worst.removeprefix("margin_"), error_pct=step["error_pct"],
-        error71_pct=step["error71_pct"], error25_pct=step["error25_pct"],
+        large_pct=step["large_error_pct"], quarter_pct=step["quarter_error_pct"], slew_v_us=step["slew_v_per_us"],
         cpu_s=cpu_ac + cpu_swing + cpu_step)
 
 
