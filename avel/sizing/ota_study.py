@@ -148,7 +148,7 @@ def run_deck(name, cell, corner, folder, pdk_root):
 
 
 def evaluate_corner(sizes, corner, folder, pdk_root):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "avel_ota1.spice"
     cell.write_text(ota.cell_text("avel_ota1", sizes, False))
@@ -169,7 +169,7 @@ def evaluate_corner(sizes, corner, folder, pdk_root):
 
 def crossing_margin(sizes, folder, pdk_root, corner=CROSSING):
     """Least saturation margin of the swing deck at the cold crossing, and its group."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "avel_ota1.spice"
     cell.write_text(ota.cell_text("avel_ota1", sizes, False))
@@ -190,6 +190,9 @@ def evaluate(sizes, folder, pdk_root, limits=LIMITS, corners=CORNERS):
 
 
 # ---- verdict -----------------------------------------------------------------
+
+CONSTRAINTS = ("gain", "settling", "saturation", "current", "common_mode")
+
 
 def constraints(figures):
     """Values that are at most zero when every corner meets its margin."""
@@ -228,37 +231,42 @@ def suggest(trial, grid):
     return {name: trial.suggest_categorical(name, choices) for name, choices in grid.items()}
 
 
+def record(trial, values):
+    trial.set_user_attr("constraints", values)
+    for name, value in zip(CONSTRAINTS, values):
+        trial.set_constraint(name, value)
+
+
 def objective(trial, out, worker, pdk_root, grid):
     params = suggest(trial, grid)
     try:
         sizes = sizes_of(params)
     except StudyError:
-        trial.set_user_attr("constraints", [1.0] * 5)
+        record(trial, [1.0] * len(CONSTRAINTS))
         return math.inf
-    folder = Path(out) / f"worker{worker}" / f"trial{trial.number}"
+    folder = Path(out).resolve() / f"worker{worker}" / f"trial{trial.number}"
     try:
         figures = evaluate(sizes, folder, pdk_root)
     except CheckError as error:
         # A run that fails is an infeasible point, never a pass: the trial
         # keeps the reason.
         trial.set_user_attr("error", str(error))
-        trial.set_user_attr("constraints", [1.0] * 5)
+        record(trial, [1.0] * len(CONSTRAINTS))
         return math.inf
     trial.set_user_attr("figures", {name: asdict(corner) for name, corner in figures.items()})
-    trial.set_user_attr("constraints", constraints(figures))
+    record(trial, constraints(figures))
     return gate_area_um2(sizes)
 
 
 def constraints_of(trial):
-    return trial.user_attrs.get("constraints", [1.0] * 5)
+    return trial.user_attrs.get("constraints", [1.0] * len(CONSTRAINTS))
 
 
 def work(out, worker, trials, pdk_root, grid):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=SEED + worker, n_startup_trials=STARTUP,
-                                         constraints_func=constraints_of)
+    sampler = optuna.samplers.TPESampler(seed=SEED + worker, n_startup_trials=STARTUP)
     study = optuna.load_study(study_name=STUDY, storage=storage(out), sampler=sampler)
     study.optimize(lambda trial: objective(trial, out, worker, pdk_root, grid), n_trials=trials)
 
