@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells check-cmfb lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells report-ota check-cmfb lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -56,6 +56,9 @@ study-ota:
 
 ota-cells:
 	$(PYTHON) -m avel.blocks.ota
+
+report-ota:
+	$(PYTHON) -m avel.sizing.ota_report --out build/ota_report
 
 # ---- AC gain of OTA1 against a ramp on the clocked CMFB ----------------------
 

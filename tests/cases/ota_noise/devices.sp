@@ -45,7 +45,7 @@ LFBM    outp inm 1e9
 * of the first finger of side p, so the drain current noise can be read
 * through a zero-volt source and a current-controlled source of 1 ohm.
 
-XPAIR   dpair gpair spair 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR   dpair gpair spair 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VGPAIR  gpair 0 dc 0 ac 1
 VSPAIR  spair 0 0
 VDPAIR  dpair 0 0
@@ -56,7 +56,7 @@ VGTOP   gtop 0 dc 0 ac 1
 VDTOP   dtop 0 0
 HTOP    itop 0 VDTOP 1
 
-XSINK   dsink gsink 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSINK   dsink gsink 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 VGSINK  gsink 0 dc 0 ac 1
 VDSINK  dsink 0 0
 HSINK   isink 0 VDSINK 1
