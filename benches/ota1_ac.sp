@@ -5,7 +5,8 @@ ota1_ac: avel_ota1 open-loop differential gain, CMFB from an ideal common-mode s
 
 .param cload  = 270f
 .param period = 160n
-.param cs_um  = 2.0
+.param cs_um  = 2
+.param w_sw   = 1
 
 * ---- supply and reference ----------------------------------------------------
 * The reference diode stands for the ibias pin of avel_dsm, with the 10 uA
@@ -38,15 +39,22 @@ XDUT    inp inm outp outm vcm vbp rst rstb ph1 ph1b ph2 ph2b vdd 0 avel_ota1
 BCMC    xdut.cmc 0 V = max(0, min({vdd}, v(xdut.vbn) + (v(outp) + v(outm)) / 2 - v(vcm)))
 
 * ---- DC equivalent of the CS reset ------------------------------------------
-* CS is reset to VCM in PH2 and rejoined in PH1, which draws CS times the
-* output's distance from VCM every period. Each output therefore sees one
-* period over CS to VCM. A probe unit of the CS size gives CS at the corner
-* before the resistors are set.
+* CS is reset to VCM in PH2 and rejoined in PH1, which draws the charge of its
+* output plate times the output's distance from VCM every period. Each output
+* therefore sees one period over that capacitance to VCM. A replica of the
+* plate, one CS unit and the two switches on it held off, gives the
+* capacitance at the corner before the resistors are set. cs_um and w_sw are
+* the sizes of the cell.
 
 RSCP    outp vcm 1e12
 RSCM    outm vcm 1e12
-XPROBE  probe 0 sky130_fd_pr__cap_mim_m3_1 W={cs_um} L={cs_um}
-VPROBE  probe 0 dc 0 ac 1
+XPLATE  plate 0 sky130_fd_pr__cap_mim_m3_1 W={cs_um} L={cs_um}
+XPLN1   vcm  0     plate 0   sky130_fd_pr__nfet_01v8_lvt W={w_sw} L=0.15
+XPLP1   vcm  vdd   plate vdd sky130_fd_pr__pfet_01v8_lvt W={w_sw} L=0.35
+XPLN2   vcm  0     plate 0   sky130_fd_pr__nfet_01v8_lvt W={w_sw} L=0.15
+XPLP2   vcm  vdd   plate vdd sky130_fd_pr__pfet_01v8_lvt W={w_sw} L=0.35
+VPLATE  plate 0 dc {vdd/2} ac 1
+.csparam period = {period}
 
 * ---- DC feedback and load ----------------------------------------------------
 * Each input takes its DC level from the opposite output through 1 GH, so the
@@ -63,9 +71,10 @@ CLM     outm 0 {cload}
 
 .control
 ac lin 1 1meg 1meg
-let cs_ff  = mag(i(vprobe)) / (2 * pi * 1meg) * 1e15
-let rsc    = 160n / (cs_ff * 1e-15)
+let cs_ff = mag(i(vplate)) / (2 * pi * 1meg) * 1e15
+let rsc   = period / (cs_ff * 1e-15)
 print cs_ff
+alter @vplate[acmag] = 0
 alter rscp = $&rsc
 alter rscm = $&rsc
 op

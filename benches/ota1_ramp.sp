@@ -8,8 +8,8 @@ ota1_ramp: avel_ota1 open-loop differential gain on its clocked CMFB, slow input
 .param phase  = 76n
 .param gap    = 2n
 .param edge   = 1n
-.param span   = 0.2m
-.param stop   = 16u
+.param span   = 0.1m
+.param stop   = 64u
 
 * ---- supply and reference ----------------------------------------------------
 * The reference diode stands for the ibias pin of avel_dsm, with the 10 uA
@@ -37,7 +37,8 @@ VRSTB   rstb 0 {vdd}
 
 * ---- OTA ---------------------------------------------------------------------
 * The CMFB has no DC path, so its control node starts near VBN and the outputs
-* at VDD/2. The first 40 cycles let the CMFB settle from there.
+* at VDD/2. The first 200 cycles let the CMFB and the open-loop pole settle,
+* because the pole of the loaded output lies near 3 us.
 
 XDUT    inp inm outp outm vcm vbp rst rstb ph1 ph1b ph2 ph2b vdd 0 avel_ota1
 .ic v(xdut.cmc)={0.405*vdd} v(outp)={vdd/2} v(outm)={vdd/2}
@@ -57,8 +58,8 @@ CLP     outp 0 {cload}
 CLM     outm 0 {cload}
 
 * ---- gain between two ends of PH2 --------------------------------------------
-* Samples are taken 1 ns before PH2 falls. The gain is the chord from cycle 40
-* to cycle 99, and again from cycle 69 to cycle 99. The two agree once the
+* Samples are taken 1 ns before PH2 falls. The gain is the chord from cycle 200
+* to cycle 399, and again from cycle 299 to cycle 399. The two agree once the
 * open-loop pole has settled to the ramp and the output stays linear. The
 * inputs must follow the ramp sources, or the 1 GH paths are not open.
 
@@ -67,8 +68,8 @@ CLM     outm 0 {cload}
 save v(outp) v(outm) v(inp) v(inm) v(rampp) v(rampm) v(vcm)
 tran 10n $&stop
 let period = 160n
-let first  = 40
-let last   = 99
+let first  = 200
+let last   = 399
 let middle = floor((first + last) / 2)
 let cm     = (v(outp) + v(outm)) / 2 - v(vcm)
 let vout   = v(outp) - v(outm)
@@ -98,7 +99,7 @@ let ramp_gain_db = db(ramp_gain)
 let input_error  = (in_last - in_first) / (ramp_last - ramp_first) - 1
 let cm_ripple_v  = cm_high - cm_low
 print ramp_gain late_gain ramp_gain_db input_error cm_ripple_v
-echo "runs: one transient of 100 clock cycles"
+echo "runs: one transient of 400 clock cycles"
 rusage time
 .endc
 

@@ -133,3 +133,13 @@ def test_command_writes_both_cells(tmp_path):
     assert (tmp_path / "avel_ota1.spice").read_text() == (ROOT / "cells" / "avel_ota1.spice").read_text()
     assert (tmp_path / "avel_ota2.spice").is_file()
     assert ota.main(["--sizes", str(tmp_path / "none.toml"), "--out", str(tmp_path)]) == 1
+
+
+# ---- benches -----------------------------------------------------------------
+
+def test_ac_bench_replica_has_the_cell_sizes():
+    text = (ROOT / "benches" / "ota1_ac.sp").read_text()
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M))
+    s = sizes()
+    assert float(params["cs_um"]) == s.cs_um
+    assert float(params["w_sw"]) == s.w_sw
