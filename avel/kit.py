@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from avel.checks.mirror_check import KIT_LIBRARY, CheckError, kit_section
+from avel.checks.mirror_check import KIT_LIBRARY, CheckError, assemble, deck_body, kit_section
 from avel.tech import KitError
 
 CORNER_FIELDS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float)}
@@ -122,6 +122,11 @@ def header(corner, pdk_root, mismatch=False):
     if missing:
         raise KitError(f"section {section} of the kit does not include {', '.join(missing)}")
     return result
+
+
+def corner_deck(deck, corner, pdk_root, cells, params=None):
+    """Run deck at a corner with its passives: models, corner, cells, bench, overrides."""
+    return assemble(deck_body(deck), header(corner, pdk_root), cells, corner, params)
 
 
 # ---- MIM capacitor -----------------------------------------------------------

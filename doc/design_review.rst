@@ -27,8 +27,10 @@ The findings and their state are listed below.
        later f2 leaks Y1/A.
      - The switches are frozen in f2 after the step. The step is the largest of the loop at -6 dBFS
        (0.49 FS) and FS/4, and the worse is reported.
-     - Open, step 5 (``ota1_step`` below 0.01 % with an ideal 60 dB OTA, within 10 % of a one-pole
-       response).
+     - Covered on the schematic by ``tests/test_ota1_step.py``. An ideal 60 dB OTA reads 8.3e-6 % on
+       ``ota1_step``, and a one-pole OTA agrees within 10 % with the response of the same network from
+       an AC run, which a copy that steps at the f2 edge fails (run at commit 40db8b2). The extracted run
+       waits for the OTA layouts.
    * - R2
      - critical
      - The ngspice loop took 6.7 CPU minutes per OSR 32 run, and 43 runs came to about 290 CPU minutes.
@@ -49,7 +51,11 @@ The findings and their state are listed below.
        (outputs at 0.24 V).
      - AC decks drive the CMFB control node from an ideal common-mode sense, and transient decks set it
        with ``.ic``.
-     - Open, step 5 (output common mode within 10 mV of VDD/2, gain within 1 dB of a clocked ramp).
+     - Covered on the schematic. ``ota1_ac`` holds the output common mode within 4.6 mV of VDD/2, and
+       ``make check-cmfb`` at commit 4820fbd agrees with a ramp on the clocked CMFB within 0.73 dB at
+       every corner (``tests/test_cmfb_ramp.py`` runs it at tt). The comparison first read the AC bench
+       6.0 to 7.3 dB high, because the reset of CS loads each output like a resistor of one period over
+       CS, so the AC bench now holds that load and CS is a 2 um unit (README section 4.5).
    * - R5
      - major
      - Cx kept X(0) through reset, so Y1 and Y2 peaked at 0.50 FS and SINAD at OSR 32 fell to 51.8 dB at
@@ -65,7 +71,9 @@ The findings and their state are listed below.
      - major
      - The OTA1 budget used typical capacitors and a FS/4 step, and a 0.49 FS step ended at 0.28 %.
      - The budget is set at ss_hot with gm of at least 170 uS and a tail of at least 25 uA.
-     - Open, step 5 (``ota1_step`` at ss_hot with both steps).
+     - Covered on the schematic. ``ota1_step`` at ss_hot read 0.0025 % for 0.73 FS and 7.9e-6 % for
+       FS/4 in the sign-off run at commit 4820fbd. At the 3.5 um unit the hand budget needs 86.2 uS and
+       a tail of 25.3 uA (``python -m avel.sizing.hand``), and OTA1 has 219 uS and 30 uA at ss_hot.
    * - R7
      - major
      - Every MIM unit reads the same value under any seed, and the reset residual ran without OTA
@@ -99,7 +107,8 @@ The findings and their state are listed below.
        rows with the fault.
      - Sizing margins are set for robustness only, the effect is measured, and a miss is listed with its
        figures.
-     - Open, step 5 (patched and unpatched gain and settling error at all three corners).
+     - Partly covered. The OTA study holds 61 dB and 0.08 % at every corner, the margins of the fix,
+       and no more. The patch and its patched and unpatched figures come with the OTA layouts.
    * - R11
      - major
      - An opened DAC unit reads as nominal when MIMs are collected on the summing node, or crashes a
@@ -162,10 +171,12 @@ The cases and their state are listed below.
        in-band flicker noise caps SINAD at OSR 128 near 76 dB, where independent draws read about 87 dB.
      - The flicker part of the OTA1 input noise from ``.noise`` enters ``avel.model.loop`` as one 1/f sequence
        running across conversions, and the OTA1 pair area is part of the sizing study.
-     - Partly covered. ``avel.model.loop`` adds one 1/f sequence that runs across conversions and resets,
-       and a sequence with exactly (100 uV)^2 below fs/256 gave 75.94 dB at OSR 128 at commit 02fda05
-       (``tests/test_loop.py``). The OTA1 flicker amplitude from its own ``.noise`` run waits for step
-       5.
+     - Covered on the schematic. ``avel.model.loop`` adds one 1/f sequence that runs across conversions
+       and resets, and a sequence with exactly (100 uV)^2 below fs/256 gave 75.94 dB at OSR 128 at commit
+       02fda05 (``tests/test_loop.py``). ``avel.model.ota_noise`` fits the ``.noise`` run of OTA1 and
+       feeds its flicker part to the loop. At commit 7c701e4 it read 20.4 uV rms in band at ss_hot, and
+       SINAD at OSR 128 fell from 84.92 to 81.78 dB with the OTA noise. The OTA study minimises gate area
+       and does not constrain the flicker noise, which is reported for the chosen sizes only.
 
 3. Review of the second review's fixes
 ======================================
@@ -216,3 +227,48 @@ The findings and their state are listed below.
      - ``bias_dc`` loads the output with the ``ibias`` diode and also holds it at 0.4 V, and
        ``bias_compliance`` limits the change to 5 %.
      - Open, step 10 (the row at three corners, the cold crossing run of ``bias_dc``).
+
+4. Review of the quantizer, clock and sampling plan
+===================================================
+
+When the unit capacitor study chose a 3.5 um unit, the quantizer, the clock generator, the sampling
+network and the capacitor stages were written into the plan, and one reviewer broke them at their limits
+and mode changes (Design review of the AVEL plan, section 6). The specification gained the rows
+``comp_decision``, ``quant_thresholds``, ``clock_gap_min``, ``clock_gap_max``, ``early_lead`` and
+``o2_common_mode``.
+
+The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - critical
+     - Finding the thresholds by a ramp takes 320 to 380 decisions a run, about 130 CPU minutes over the
+       loop bench, which pushes CI to about 100 minutes on 2 cores.
+     - Every threshold is found by successive approximation, and the 40 mismatch runs search all eight
+       comparators together.
+     - Open, steps 6 and 7 (run counts and CPU times in the bench logs, ``.ci/run`` within 60 minutes).
+   * - U2
+     - major
+     - A common-mode difference of 30 mV between o2 and tap 16 moved the k = 7 threshold by 62 mV, and
+       thresholds 0.25 LSB low raise the largest f2 step from 0.47 FS to 0.71 FS, which ``ota1_step``
+       did not test.
+     - ``quant_thresholds`` drives the bank from the extracted OTA2, ``o2_common_mode`` holds o2 within
+       5 mV of tap 16, and ``ota1_step`` takes the largest step with the thresholds at their limit.
+     - Partly covered. ``ota1_step`` takes 0.73 FS, the larger of the loop's 0.7101 FS at OSR 32 and
+       0.7295 FS at OSR 128 with every threshold 0.25 LSB towards zero, and ``tests/test_ota1_step.py``
+       holds the deck to that figure. The comparator bank and ``tran`` wait for steps 6 and 8.
+   * - U3
+     - major
+     - ``bootstrap_ron_ratio`` measured the switch in series with a transmission gate that is itself
+       about as resistive, and the gate alone varies by 3.54 at ss, -40 C and 1.62 V.
+     - One boost network per side drives eight NMOS sampling switches, one to each bottom plate.
+     - Open, step 6 (``bootstrap_ron_ratio`` on the new path at three corners and at the cold crossing,
+       and the device-voltage check of the sampling network in operation).

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.checks.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_figures, simulate
 from avel.tech import KitError
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -62,7 +62,7 @@ class SamplingNoise:
 
 def compose(deck, corner, pdk_root, params=None, cells=CELLS):
     """Run deck at a corner with its passives: models, corner, cells, bench, overrides."""
-    return assemble(deck_body(deck), kit.header(corner, pdk_root), cells, corner, params)
+    return kit.corner_deck(deck, corner, pdk_root, cells, params)
 
 
 def read_result(log, corner, unit_um):

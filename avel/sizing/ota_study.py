@@ -3,20 +3,18 @@
 # ==============================================================================
 
 import argparse
-import json
 import math
 import multiprocessing
 import os
 import resource
 import subprocess
 import sys
-import tomllib
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from avel import kit
 from avel.blocks import ota
-from avel.checks.mirror_check import CheckError, assemble, deck_body, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_figures, simulate
 from avel.sizing import SizingError, gmid, hand
 from avel.tech import KitError
 
@@ -139,7 +137,7 @@ class Crossing:
 
 def run_deck(name, cell, corner, folder, pdk_root):
     deck = (BENCHES / f"{name}.sp").read_text()
-    text = assemble(deck_body(deck), kit.header(corner, pdk_root), [cell], corner)
+    text = kit.corner_deck(deck, corner, pdk_root, [cell])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = simulate(text, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

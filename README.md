@@ -48,8 +48,9 @@ right. The source buses are joined on met2 at both sides, and the tap rails run 
 extracted netlist of the CI run at commit 58a91df, D1 and D2 each carry 5.37 fF of wiring capacitance and
 G1 and G2 each carry 6.50 fF.
 
-The modulator, its blocks and the bias generator are not built yet. Every part that is missing is a row of
-`signoff/pending`.
+OTA1 and OTA2 exist as schematics with their benches (section 4), and their rows are judged on the
+schematics in `signoff/modulator.toml`. The other blocks of the modulator and the bias generator are not
+built yet. Every part that is missing is a row of `signoff/pending`.
 
 ### 2.1 Mirror ratio
 
@@ -345,10 +346,190 @@ The run at commit 487b0ec gave the figures below, in 2.0 CPU minutes.
 
 The chosen unit is 3.5 um, where the thermal constraint binds, and the OSR 32 constraint fails just
 below it. All 40 samples reach the 78 dB stretch row only from 12.0 um, in a scan of 0.5 um steps up from
-the chosen unit, at six times the array area. The 5.0 um line is a separate run of the same evaluation,
-and OTA1 noise is not in any of these figures, because OTA1 does not exist yet.
+the chosen unit, at six times the array area. The 5.0 um line is a separate run of the same evaluation.
+OTA1 noise is not in any of these figures, because OTA1 did not exist then. Section 4.6 gives its effect.
 
-## 4. Tools
+## 4. OTA1 and OTA2
+
+### 4.1 Circuit
+
+`avel_ota1` is a fully differential folded cascode with an `nfet_01v8_lvt` input pair, an NMOS tail,
+`pfet_01v8` sources on VBP, PMOS and NMOS cascodes, and NMOS sinks whose gates form the CMFB control node
+CMC. `avel_ota2` is OTA1 at half of every width and the same lengths. The kit picks a model bin by the
+width of a finger, so OTA2 halves the finger counts and halves a width only where a device has a single
+finger. Both schematics are written by `python -m avel.blocks.ota` from `sizing/ota.toml`, and a test
+requires the committed cells to equal what the generator writes. Only the schematics exist. Their layouts,
+LEF and symbols follow with the layout issue. The ports are listed below.
+
+| Port        | Function                                                                   |
+|-------------|----------------------------------------------------------------------------|
+| INP, INM    | inputs, INP drives OUTM                                                    |
+| OUTP, OUTM  | outputs                                                                    |
+| VCM         | common-mode reference, tap 16 of the ladder                                |
+| VBP         | gate of the `ibias` reference diode of `avel_dsm`                          |
+| RST, RSTB   | reset, each input joined to the opposite output while RST is high          |
+| PH1, PH1B   | CS joined across the outputs and CMC (f1 in the modulator)                 |
+| PH2, PH2B   | CS refreshed to VCM and VBN (f2 in the modulator)                          |
+| VDD, VSS    | supply                                                                     |
+
+Every PMOS finger on VBP carries a quarter of the 10 uA reference, because the reference diode is four
+fingers of the same `pfet_01v8` of 3/1 um, and every NMOS finger of the tail and sinks carries the same
+2.5 uA. Three bias branches of 5 uA each make VBN (tail, sinks and CMFB reference), the NMOS cascode gate
+VBNC and the PMOS cascode gate VBPC. The sizes that the study chose are listed below.
+
+| Group                 | Device          | W/L (um)  | Fingers | Current (uA) |
+|-----------------------|-----------------|-----------|---------|--------------|
+| input pair, a side    | nfet_01v8_lvt   | 2/0.75    | 6       | 15           |
+| tail                  | nfet_01v8       | 1.5/2     | 12      | 30           |
+| PMOS source, a side   | pfet_01v8       | 3/1       | 10      | 25           |
+| PMOS cascode, a side  | pfet_01v8       | 4/1       | 8       | 10           |
+| NMOS cascode, a side  | nfet_01v8       | 3/2       | 4       | 10           |
+| CMFB sink, a side     | nfet_01v8       | 1.5/2     | 4       | 10           |
+| VBNC diode            | nfet_01v8       | 1/4       | 1       | 5            |
+| VBPC diode            | pfet_01v8       | 2.91/2    | 1       | 5            |
+| CC, a side            | cap_mim_m3_1    | 3.5 x 3.5 | 1       |              |
+| CS, a side            | cap_mim_m3_1    | 2 x 2     | 1       |              |
+| CMFB and reset gates  | LVT tgate       | 1/0.15, 1/0.35 | 1  |              |
+
+CS is reset in every PH2 and rejoined in PH1, so it draws its charge times the output's distance from VCM
+every period and loads each output like a resistor of one period over its capacitance (about 16 MOhm).
+That load sets the open-loop gain, because the output resistance of the cascodes is near 27 MOhm, so CS
+is a 2 um unit and not the 3.5 um unit of CC.
+
+### 4.2 Sizing
+
+`python -m avel.sizing.gmid` sweeps `nfet_01v8_lvt`, `nfet_01v8` and `pfet_01v8` at 0.5 to 4 um at tt,
+ss_hot and the cold crossing (ss, -40 C, 1.62 V) and writes the gm/ID table `sizing/gmid.toml`.
+`python -m avel.sizing.hand` sizes OTA1 from it by the budget of plan section 7.3 at ss_hot: a unit of
+31.28 fF, beta 0.463, a load of 329.5 fF, gm of at least 86.2 uS and a tail of at least 25.3 uA. The hand
+sizes have 340.1 um2 of gate area and draw 115 uA.
+
+`make study-ota` runs Optuna's TPE sampler (four workers with seeds 1 to 4, 48 trials, sizes from a grid
+that holds the hand sizes, which are the first trial). Each trial runs `ota1_ac`, `ota1_swing` and
+`ota1_step` on the schematic at the three corners, and `ota1_swing` again at the cold crossing. The study
+minimises the gate area of OTA1 subject to the margins below at every corner, and writes
+`sizing/ota.toml`.
+
+| Constraint                                   | Limit                                  |
+|----------------------------------------------|----------------------------------------|
+| DC gain (`ota1_ac`)                          | at least 61 dB                         |
+| settling error (`ota1_step`)                 | at most 0.08 %                         |
+| saturation of every transistor (`ota1_swing`) | at a differential output of 0.45 FS, both signs |
+| supply current                               | at most 120 uA                         |
+| output common mode with the ideal sense      | within 10 mV of VCM                    |
+
+The run at commit d90e2a5 took 90.5 CPU minutes. One trial of the 48 met every constraint, trial 34,
+with 288.8 um2 of gate area against 340.1 um2 for the hand sizes and 65 uA. The hand sizes missed only
+the saturation margin, by 20 mV at ss_hot. The workers share one SQLite storage, so the order of the
+trials depends on timing, and a second run can choose another point.
+
+The plan's swing of 0.35 V from each rail is not reached. With every device saturated, the largest
+differential output is 0.46 FS at ss_hot, which holds the 0.45 FS that Y2 reaches with the thresholds
+at their limit (plan section 7.4), with 9.9 mV of margin on the NMOS cascode.
+
+### 4.3 Benches
+
+The OTA benches are listed below. All run on the schematics until the layouts exist.
+
+| Bench        | Deck                   | What it measures                                                                 |
+|--------------|------------------------|----------------------------------------------------------------------------------|
+| ota1_ac      | `benches/ota1_ac.sp`   | DC gain and unity-gain frequency into 270 fF a side, CMFB by its DC equivalent     |
+| ota1_step    | `benches/ota1_step.sp` | settling error of OTA1 in the first integrator, 0.73 FS and FS/4 steps            |
+| ota_reset    | `benches/ota_reset.sp` | residual of OTA1 and OTA2 with their capacitors after reset                       |
+| ota1_swing   | `benches/ota1_swing.sp` | saturation margins at the swing, study and report only (reads device names)      |
+| ota1_noise   | `benches/ota1_noise.sp` | input-referred noise and the noise at the summing node in f2                     |
+| ota1_ramp    | `benches/ota1_ramp.sp` | DC gain from a slow ramp on the clocked CMFB                                      |
+
+`ota1_ac` drives CMC from an ideal common-mode sense with the CMFB's own DC gain of one, clipped to the
+rails. The DC equivalent of the CS reset is a resistor of one period over the capacitance of CS's output
+plate from each output to VCM. A replica of that plate (one CS unit and the two switches on it, held off)
+gives the capacitance at each corner before the resistors are set.
+
+`ota1_step` holds OTA1 in the first integrator with eight Cs1 and eight Cf1 units a side, Cy and Cyi as
+load and 40 fF of estimated wiring. The step starts 4 ns after the f2 edge, the switches stay in f2, and
+the error is the difference between the end of f2 and ten periods later, as a share of the step. The
+large step is 0.73 FS, the largest f2 step of `avel.model.loop` at -6 dBFS with every threshold 0.25 LSB
+towards zero, which is 0.7101 FS at OSR 32 and 0.7295 FS at OSR 128. `tests/test_ota1_step.py` holds the
+deck to the loop's figure, reads below 0.01 % with an ideal 60 dB OTA, and agrees within 10 % with the
+one-pole response of the same network.
+
+### 4.4 Figures
+
+The figures below were printed by `make report-ota` at commit 4820fbd on the schematic. The gain and the
+unity-gain frequency come from `ota1_ac`, gm and the saturation margin from `ota1_swing`, and the settling
+error and slew rate from `ota1_step`.
+
+| Figure                                   | tt        | ss_hot    | ff_cold   |
+|------------------------------------------|-----------|-----------|-----------|
+| DC gain (dB)                             | 67.52     | 64.95     | 69.77     |
+| unity-gain frequency into 270 fF (MHz)   | 102.6     | 87.9      | 121.7     |
+| input gm (uS)                            | 251.7     | 219.3     | 293.9     |
+| settling error, 0.73 FS (%)              | 1.0e-4    | 2.5e-3    | 8.0e-5    |
+| settling error, FS/4 (%)                 | 7.4e-6    | 7.9e-6    | 6.2e-6    |
+| slew rate, differential (V/us)           | 74.4      | 64.8      | 85.1      |
+| largest output with all saturated (FS)   | 0.581     | 0.462     | 0.691     |
+| worst saturation margin at 0.45 FS (mV)  | 52.4      | 9.9       | 46.4      |
+| supply current (uA)                      | 62.1      | 62.2      | 61.7      |
+| output common mode, ideal sense (mV)     | -3.2      | +1.0      | -4.6      |
+
+At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
+(ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
+worst device, a PMOS source, 33 mV. The settling errors sit near the bench's numerical floor, because the
+closed-loop time constant is under 4 ns while the slew budget sets the tail.
+
+### 4.5 CMFB against a clocked ramp
+
+`make check-cmfb` runs `ota1_ac` and `ota1_ramp`, whose CMFB is clocked at 6.25 MHz while the input
+ramps by 0.1 mV over 400 cycles. The gain is the chord between the ends of PH2 in cycles 200 and 399, and
+the chord from cycle 299 must agree within 0.2 dB, which shows that the loaded pole near 3 us has
+settled. The run at commit 4820fbd gave the figures below.
+
+| Corner  | ota1_ac (dB) | Ramp (dB) | Difference (dB) |
+|---------|--------------|-----------|-----------------|
+| tt      | 67.52        | 66.84     | -0.68           |
+| ss_hot  | 64.95        | 64.48     | -0.47           |
+| ff_cold | 69.77        | 69.05     | -0.73           |
+
+With only the ideal sense the AC bench read 6.0 to 7.3 dB above the ramp, because it left out the CS
+reset. At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
+run, likely because the PH1 switches inject charge onto CMC when they open and that charge over CC moves
+the outputs. This was not traced further.
+
+### 4.6 Noise
+
+`python -m avel.model.ota_noise` runs `ota1_noise` at tt and ss_hot, fits the input-referred density to
+K/f plus a white part, and integrates the f2 noise at the summing node of a second OTA1 in the integrator
+configuration. The summing-node figure is what the integrator keeps of each transfer, referred to the
+input, so it is added to `sampled_v2` of `avel.model.loop`, and K becomes `flicker_v2`. The run at commit
+7c701e4, whose cells are those of commit 4820fbd, gave the figures below (tone at -6 dBFS, seed 1, ideal blocks apart from the noise).
+
+| Figure                                        | tt          | ss_hot      |
+|-----------------------------------------------|-------------|-------------|
+| K (V2)                                        | 4.78e-11    | 5.98e-11    |
+| white density (nV/rtHz)                       | 22.4        | 27.2        |
+| 1/f corner (kHz)                              | 96          | 81          |
+| in-band flicker at OSR 128 (uV rms)           | 18.2        | 20.4        |
+| OTA noise a transfer (V2)                     | 6.47e-8     | 6.77e-8     |
+| SINAD at OSR 32, kT/C only / with OTA (dB)    | 67.95 / 67.72 | 67.88 / 67.63 |
+| SINAD at OSR 128, kT/C only / with OTA (dB)   | 85.60 / 82.93 | 84.92 / 81.78 |
+
+The kit's channel noise is not 8kT/3gm (the noise factor reads 1.49 for the pair and 2.33 for a sink),
+so the white density is compared with the sum of each finger's own `.noise` run. The OTA noise takes the
+thermal margin that the unit capacitor study held at OSR 128 (86 dB at ss_hot) down to about 82 dB, and
+that study has not been run again with it.
+
+### 4.7 Reset residual
+
+`ota_reset` holds both integrators with their capacitors, takes three cycles of full scale with the DAC at
+code 4, which drives both OTAs to their rails, resets, and reads the residual 2 ns before the first f2
+after `rst` falls. Without mismatch the circuit is exactly symmetric, and `signoff sim` of the bench at
+commit 4820fbd read below 1e-8 mV at every corner. The 40 samples of the stretch row `reset_residual_mc`
+at tt, from the sign-off run at commit 4820fbd, gave 0.67 to 24.86 mV (mean 7.46 mV, sigma 5.14 mV), and 5 of 40 meet 2 mV. The residual
+is the offsets of the two OTAs, since reset stores neither, and a behavioural check in
+`tests/test_ota_reset.py` gives Y2 = 1.9 Vos2 + 0.5 Vos1. Meeting the row needs offset storage in reset
+or chopping, which the plan does not have.
+
+## 5. Tools
 
 The project needs the tools below on `PATH`.
 
@@ -363,7 +544,7 @@ The project needs the tools below on `PATH`.
 | xschem      | reads the cell symbols                                   |
 | Python 3.11 | layout code, loop model and tests, with `klayout`, `numpy` and `optuna` |
 
-## 5. Build and sign-off
+## 6. Build and sign-off
 
 Two commands are run on a fresh machine:
 
@@ -383,6 +564,20 @@ figures of the loop model and the benchmark, `make check-noise` runs the sampled
 ss_hot and fails while the `.noise` figure misses kT/C, and `make study-unitcap` runs the unit capacitor
 study and writes `sizing/unit_cap.toml` again. None of them runs in CI, whose tests cover their parts.
 
+The OTAs have the targets below (section 4). None of them runs in CI. `tests/test_cmfb_ramp.py` runs the
+ramp comparison at tt, and the tests of the other modules run them on small cases.
+
+| Target            | Action                                                                     |
+|-------------------|----------------------------------------------------------------------------|
+| `make gmid`       | writes the gm/ID table `sizing/gmid.toml` again                             |
+| `make study-ota`  | runs the OTA1 study, writes `sizing/ota.toml` and both schematics           |
+| `make ota-cells`  | writes `cells/avel_ota1.spice` and `cells/avel_ota2.spice` from the sizes   |
+| `make report-ota` | prints the figures of the committed sizes at every corner and the crossing  |
+| `make check-cmfb` | compares `ota1_ac` with the clocked ramp at every corner, fails past 1 dB   |
+
+`python -m avel.sizing.hand` prints the hand sizes and their budget, and `python -m avel.model.ota_noise`
+prints the noise figures and the SINAD with and without the OTA noise.
+
 A design is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on `signoff/pending`, the project's list of open items. Because a bench that
 crashes under a pending row still reads as OPEN, each report is also passed to `python3 -m avel.checks.gate`,
@@ -393,7 +588,7 @@ prints the pending list.
 `make lock` copies the specification from the shared lock. It copies the limits files, and copies the
 pending list only when the project has none, because the project narrows its own copy.
 
-## 6. Repository
+## 7. Repository
 
 The repository is laid out as follows.
 
