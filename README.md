@@ -474,8 +474,8 @@ error and slew rate from `ota1_step`.
 
 At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
 (ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
-worst device, a PMOS source, 33 mV. The settling errors sit near the bench's numerical floor, because the
-closed-loop time constant is under 4 ns while the slew budget sets the tail.
+worst device, a PMOS source, 33 mV. The settling errors are far below the row, because the closed-loop
+time constant is about 4 ns against 72 ns of settling, while the slew budget sets the tail.
 
 ### 4.5 CMFB against a clocked ramp
 
@@ -490,8 +490,8 @@ settled. The run at commit 4820fbd gave the figures below.
 | ss_hot  | 64.95        | 64.48     | -0.47           |
 | ff_cold | 69.77        | 69.05     | -0.73           |
 
-With only the ideal sense the AC bench read 6.0 to 7.3 dB above the ramp, because it left out the CS
-reset. At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
+With only the ideal sense, the first-cut cells of commit 2a3ddc9 read 6.0 to 7.3 dB higher on the AC
+bench than on the ramp, because the AC bench left out the CS reset. At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
 run, likely because the PH1 switches inject charge onto CMC when they open and that charge over CC moves
 the outputs. This was not traced further.
 
@@ -513,8 +513,8 @@ input, so it is added to `sampled_v2` of `avel.model.loop`, and K becomes `flick
 | SINAD at OSR 32, kT/C only / with OTA (dB)    | 67.95 / 67.72 | 67.88 / 67.63 |
 | SINAD at OSR 128, kT/C only / with OTA (dB)   | 85.60 / 82.93 | 84.92 / 81.78 |
 
-The kit's channel noise is not 8kT/3gm (the noise factor reads 1.49 for the pair and 2.33 for a sink),
-so the white density is compared with the sum of each finger's own `.noise` run. The OTA noise takes the
+The kit's channel noise is not 8kT/3gm, so `tests/test_ota_noise.py` compares the white density with the
+sum of each finger's own `.noise` run. The OTA noise takes the
 thermal margin that the unit capacitor study held at OSR 128 (86 dB at ss_hot) down to about 82 dB, and
 that study has not been run again with it.
 
