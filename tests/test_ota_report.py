@@ -29,3 +29,10 @@ def test_a_failed_run_is_no_pass():
 
     with pytest.raises(report.CheckError):
         report.largest_passing(broken)
+
+
+def test_clipped_loop_clips_only_past_its_swing():
+    # Y2 peaks near 0.43 FS at -6 dBFS and 0.54 FS at -3 dBFS in the ideal loop
+    assert report.clipped_loop(1.62, 0.46, -6.0).clips == 0
+    assert report.clipped_loop(1.62, 0.46, -3.0).clips > 0
+    assert report.clipped_loop(1.62, 0.60, -3.0).clips == 0

@@ -5,12 +5,13 @@
 import argparse
 import os
 import sys
-from dataclasses import fields
+from dataclasses import fields, replace
 from pathlib import Path
 
 from avel import kit
 from avel.blocks import ota
 from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.model import loop, ota_noise
 from avel.sizing import ota_study as study
 from avel.tech import KitError
 
@@ -24,6 +25,9 @@ SWING_STEPS = 10
 
 # Largest f2 step with 30 mV of comparator offset beside the threshold limit
 OFFSET_STEP_FS = 0.88
+
+# Tones of the loop run with the measured swing at ss_hot
+SWING_TONES_DBFS = (-6.0, -4.5, -3.0)
 
 
 class ReportError(Exception):
@@ -69,6 +73,13 @@ def swing_limit_fs(sizes, corner, folder, pdk_root):
                                                       pdk_root) >= study.MARGIN_V)
 
 
+def clipped_loop(vdd, swing_fs, dbfs, osr=32):
+    """The ideal loop with both OTAs clipped at the measured swing."""
+    ota_figures = loop.Ota(swing_v=swing_fs * vdd)
+    params = replace(loop.LoopParams.ideal(vdd=vdd), ota1=ota_figures, ota2=replace(ota_figures))
+    return loop.simulate(params, osr, dbfs=dbfs)
+
+
 # ---- offset step -------------------------------------------------------------
 
 def offset_step_error(sizes, corner, folder, pdk_root, share=OFFSET_STEP_FS):
@@ -100,11 +111,23 @@ def main(argv=None):
             for item in fields(corner):
                 value = getattr(corner, item.name)
                 print(f"{name}_{item.name} = {value if isinstance(value, str) else f'{value:.6g}'}")
+        limits = {}
         for name in study.CORNERS:
             corner = kit.corner_named(LIMITS, name)
-            limit = swing_limit_fs(sizes, corner, Path(args.out) / "swing" / name, pdk_root)
-            print(f"{name}_swing_fs = {limit:.4f}")
-            print(f"{name}_swing_v = {limit * corner['vdd']:.4f}")
+            limits[name] = swing_limit_fs(sizes, corner, Path(args.out) / "swing" / name, pdk_root)
+            print(f"{name}_swing_fs = {limits[name]:.4f}")
+            print(f"{name}_swing_v = {limits[name] * corner['vdd']:.4f}")
+        hot_vdd = kit.corner_named(LIMITS, "ss_hot")["vdd"]
+        for dbfs in SWING_TONES_DBFS:
+            result = clipped_loop(hot_vdd, limits["ss_hot"], dbfs)
+            label = f"ss_hot_clipped_m{abs(dbfs):g}dbfs"
+            print(f"{label}_y2_peak_fs = {result.y2_peak_fs:.4f}")
+            print(f"{label}_clips = {result.clips}")
+            print(f"{label}_sinad32_db = {result.sinad_db:.2f}")
+        for name in ("tt", "ss_hot"):
+            noise = ota_noise.run(kit.corner_named(LIMITS, name), Path(args.out) / "noise" / name, pdk_root)
+            inband = ota_noise.flicker_inband_v2(noise.fit.k_v2, 128)
+            print(f"{name}_flicker_osr128_uv = {1e6 * inband ** 0.5:.2f}")
         hot = kit.corner_named(LIMITS, "ss_hot")
         step = offset_step_error(sizes, hot, Path(args.out) / "offset_step", pdk_root)
         print(f"ss_hot_offset_step_fs = {OFFSET_STEP_FS}")
