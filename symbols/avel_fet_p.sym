@@ -1,5 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2}
-K {type=primitive format="@name @pinlist @symname" template="name=x1" generated="avel.symbol from cells/avel_fet_p.spice"}
+K {type=primitive format="@name @pinlist @symname" template="name=x1" generated="avel.views.symbol from cells/avel_fet_p.spice"}
 G {}
 V {}
 S {}

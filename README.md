@@ -425,7 +425,11 @@ trials depends on timing, and a second run can choose another point.
 
 The plan's swing of 0.35 V from each rail is not reached. With every device saturated, the largest
 differential output is 0.46 FS at ss_hot, which holds the 0.45 FS that Y2 reaches with the thresholds
-at their limit (plan section 7.4), with 9.9 mV of margin on the NMOS cascode.
+at their limit (plan section 7.4), with 9.9 mV of margin on the NMOS cascode. `make report-ota` at
+commit 8d5529e also runs the ideal loop at ss_hot with both OTAs clipped at that swing. It converts
+-6 dBFS without clipping, and at -4.5 and -3 dBFS it clips Y2 in 12 and 758 cycles of the 32,768 while
+SINAD at OSR 32 stays at 68.84 and 68.05 dB. The `tests/test_loop.py` case of plan finding R5, with
+0.35 V from each rail, clips nowhere up to -3 dBFS, so it overstates the room of these OTAs.
 
 ### 4.3 Benches
 
@@ -514,7 +518,9 @@ input, so it is added to `sampled_v2` of `avel.model.loop`, and K becomes `flick
 | SINAD at OSR 128, kT/C only / with OTA (dB)   | 85.60 / 82.93 | 84.92 / 81.78 |
 
 The kit's channel noise is not 8kT/3gm, so `tests/test_ota_noise.py` compares the white density with the
-sum of each finger's own `.noise` run. The OTA noise takes the
+sum of each finger's own `.noise` run. `make report-ota` at commit 8d5529e prints the same in-band flicker
+(18.21 uV at tt and 20.36 uV at ss_hot), the figure that the study reports for the chosen sizes. The
+study itself does not constrain the flicker noise. The OTA noise takes the
 thermal margin that the unit capacitor study held at OSR 128 (86 dB at ss_hot) down to about 82 dB, and
 that study has not been run again with it.
 
