@@ -392,16 +392,17 @@ VBNC and the PMOS cascode gate VBPC. The sizes that the study chose are listed b
 | CMFB and reset gates  | LVT tgate       | 1/0.15, 1/0.35 | 1  |              |
 
 CS is reset in every PH2 and rejoined in PH1, so it draws its charge times the output's distance from VCM
-every period and loads each output like a resistor of one period over its capacitance (about 16 MOhm).
-That load sets the open-loop gain, because the output resistance of the cascodes is near 27 MOhm, so CS
-is a 2 um unit and not the 3.5 um unit of CC.
+every period and loads each output like a resistor of one period over its capacitance, 15.6 MOhm at tt
+in the `ota1_ac` run at commit 4820fbd. That load sets the open-loop gain, because the output resistance
+is near 27 MOhm (76.6 dB over 251.6 uS in the `ota1_noise` run at commit 7c701e4, which has no CS
+load), so CS is a 2 um unit and not the 3.5 um unit of CC.
 
 ### 4.2 Sizing
 
 `python -m avel.sizing.gmid` sweeps `nfet_01v8_lvt`, `nfet_01v8` and `pfet_01v8` at 0.5 to 4 um at tt,
 ss_hot and the cold crossing (ss, -40 C, 1.62 V) and writes the gm/ID table `sizing/gmid.toml`.
-`python -m avel.sizing.hand` sizes OTA1 from it by the budget of plan section 7.3 at ss_hot: a unit of
-31.28 fF, beta 0.463, a load of 329.5 fF, gm of at least 86.2 uS and a tail of at least 25.3 uA. The hand
+`python -m avel.sizing.hand` sizes OTA1 from it by the budget of plan section 7.3 at ss_hot. At commit
+df5196b it printed a unit of 31.28 fF, beta 0.463, a load of 329.5 fF, gm of at least 86.2 uS and a tail of at least 25.3 uA. The hand
 sizes have 340.1 um2 of gate area and draw 115 uA.
 
 `make study-ota` runs Optuna's TPE sampler (four workers with seeds 1 to 4, 48 trials, sizes from a grid
