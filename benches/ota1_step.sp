@@ -83,29 +83,30 @@ EBOTM   botm vcm  dac 0 -1
 
 * ---- first integrator --------------------------------------------------------
 * Side p integrates into OUTP through INM. The top-plate switches have the
-* sizes of the Cs1 unit gate.
+* sizes of the Cs1 unit gate. Each group is one kit device with m, and mult is
+* kept equal to m, because the kit takes the mismatch area from mult.
 
-XCSP    botp topp sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=8
-XCSM    botm topm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=8
-XCFP    inm  outp sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=8
-XCFM    inp  outm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=8
+XCSP    botp topp sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=8 m=8
+XCSM    botm topm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=8 m=8
+XCFP    inm  outp sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=8 m=8
+XCFM    inp  outm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=8 m=8
 
-XVCMPN  topp ph1  vcm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2
-XVCMPP  topp ph1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=5
-XVCMMN  topm ph1  vcm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2
-XVCMMP  topm ph1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=5
-XSUMPN  topp ph2  inm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2
-XSUMPP  topp ph2b inm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=5
-XSUMMN  topm ph2  inp  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2
-XSUMMP  topm ph2b inp  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=5
+XVCMPN  topp ph1  vcm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 mult=2 m=2
+XVCMPP  topp ph1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 mult=5 m=5
+XVCMMN  topm ph1  vcm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 mult=2 m=2
+XVCMMP  topm ph1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 mult=5 m=5
+XSUMPN  topp ph2  inm  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 mult=2 m=2
+XSUMPP  topp ph2b inm  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 mult=5 m=5
+XSUMMN  topm ph2  inp  0   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 mult=2 m=2
+XSUMMP  topm ph2b inp  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 mult=5 m=5
 
 XDUT    inp inm outp outm vcm vbp rst rstb ph1 ph1b ph2 ph2b vdd 0 avel_ota1
 
 * ---- load --------------------------------------------------------------------
 * Cy and Cyi of each side stand on VCM, and cwire is the estimated wiring.
 
-XLOADP  outp vcm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=4
-XLOADM  outm vcm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} m=4
+XLOADP  outp vcm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=4 m=4
+XLOADM  outm vcm sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit} mult=4 m=4
 CWIREP  outp 0 {cwire}
 CWIREM  outm 0 {cwire}
 

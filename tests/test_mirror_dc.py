@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -12,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from avel.checks.mirror_check import (CheckError, agrees, channel_modulation, compose,
-                               predicted_error_pct, read_figures, servo_held, simulate)
+                               predicted_error_pct, read_figures, read_run, servo_held, simulate)
 
 ROOT   = Path(__file__).resolve().parent.parent
 BENCH  = ROOT / "benches" / "mirror_dc.sp"
@@ -267,3 +268,14 @@ def test_figure_named_error_is_read_and_an_error_line_still_fails():
         read_figures(log + "Error: no such vector error_pct\n", ["error_pct", "error71_pct"])
     with pytest.raises(CheckError, match="reported an error"):
         read_figures(log + "error on line 12 : x = 1\n", ["error_pct", "error71_pct"])
+
+
+def test_run_must_reach_its_end_without_an_abort():
+    log = "gain_db = 65\nruns: one sweep\n"
+    assert read_run(log, ["gain_db"], "runs:") == {"gain_db": 65.0}
+    with pytest.raises(CheckError, match="stopped before the end"):
+        read_run("gain_db = 65\n", ["gain_db"], "runs:")
+    with pytest.raises(CheckError, match="stopped an analysis"):
+        read_run("tran simulation(s) aborted\n" + log, ["gain_db"], "runs:")
+    with pytest.raises(CheckError, match="stopped an analysis"):
+        read_run("Warning: singular matrix\n" + log, ["gain_db"], "runs:", re.compile("singular", re.I))

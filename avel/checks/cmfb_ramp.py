@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.tech import KitError
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -82,13 +82,7 @@ def compose(deck, corner, pdk_root, params=None, cells=CELLS):
 
 def read_log(log, names, done):
     """Figures of one run, after checking that every analysis ran to its end."""
-    figures = read_figures(log, names)
-    stopped = [line.strip() for line in log.splitlines() if ABORTED.search(line)]
-    if stopped:
-        raise CheckError(f"ngspice stopped or warned: {stopped[0][:120]}")
-    if done not in log:
-        raise CheckError("the run stopped before the end of its control block")
-    return figures
+    return read_run(log, names, done, ABORTED)
 
 
 def read_ac(log):

@@ -12,6 +12,7 @@ KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 AGREEMENT   = 0.2
 SERVO_LIMIT = 1e-3
 FIGURE      = re.compile(r"\s*\w+\s*=\s*\S")
+ABORTED     = re.compile(r"simulation\(s\) aborted|interrupted due to error|doanalyses:", re.I)
 
 # Same settings as the sign-off runs. HOME is pointed at the run folder, so a
 # user's own ~/.spiceinit never takes part.
@@ -56,6 +57,17 @@ def read_figures(log, names):
     missing = [name for name in names if name not in figures]
     if missing:
         raise CheckError(f"the log has no {', '.join(missing)}")
+    return figures
+
+
+def read_run(log, names, done, aborted=ABORTED):
+    """Figures of one run, after checking that every analysis ran to its end."""
+    figures = read_figures(log, names)
+    stopped = [line.strip() for line in log.splitlines() if aborted.search(line)]
+    if stopped:
+        raise CheckError(f"ngspice stopped an analysis: {stopped[0][:120]}")
+    if done not in log:
+        raise CheckError("the run stopped before the end of its control block")
     return figures
 
 

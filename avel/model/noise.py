@@ -5,14 +5,13 @@
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from avel import kit
-from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.tech import KitError
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -35,7 +34,6 @@ BOOST_MARGIN = 0.05
 FIGURES = ("vin_v", "gate_v", "array_ff", "noise_v2", "noise_points",
            "noise_wide_v2", "noise_wide_points")
 DONE    = "sampling_noise done"
-ABORTED = re.compile(r"simulation\(s\) aborted|interrupted due to error|doanalyses:", re.I)
 
 # Points of the two sweeps in the deck, 20 a decade
 SWEEPS = {"noise_points": 20 * 10 + 1, "noise_wide_points": 20 * 12 + 1}
@@ -67,12 +65,7 @@ def compose(deck, corner, pdk_root, params=None, cells=CELLS):
 
 def read_result(log, corner, unit_um):
     """Figures of one run, after checking that every analysis ran to its end."""
-    figures = read_figures(log, FIGURES)
-    aborted = [line.strip() for line in log.splitlines() if ABORTED.search(line)]
-    if aborted:
-        raise CheckError(f"ngspice stopped an analysis: {aborted[0][:120]}")
-    if DONE not in log:
-        raise CheckError("the run stopped before the end of its control block")
+    figures = read_run(log, FIGURES, DONE)
     for name, points in SWEEPS.items():
         if figures[name] != points:
             raise CheckError(f"{name} is {figures[name]:g}, so the noise sweep stopped short of {points}")

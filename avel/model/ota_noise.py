@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from avel import kit, sizing
-from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.model import dsp, loop, noise
 from avel.model.loop import LoopError
 from avel.sizing import SizingError
@@ -252,12 +252,7 @@ def deck_capacitors(corner, pdk_root, unit_um):
 
 def read_log(log):
     """Figures of one run, after checking that every analysis ran to its end."""
-    figures = read_figures(log, FIGURES)
-    aborted = [line.strip() for line in log.splitlines() if noise.ABORTED.search(line)]
-    if aborted:
-        raise CheckError(f"ngspice stopped an analysis: {aborted[0][:120]}")
-    if DONE not in log:
-        raise CheckError("the run stopped before the end of its control block")
+    figures = read_run(log, FIGURES, DONE)
     for name, points in SWEEPS.items():
         if figures[name] != points:
             raise CheckError(f"{name} is {figures[name]:g}, so a sweep stopped short of {points}")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from avel import kit
 from avel.blocks import ota
-from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.model import loop, ota_noise
 from avel.sizing import ota_study as study
 from avel.tech import KitError
@@ -58,7 +58,7 @@ def largest_passing(passes, low=SWING_LOW, high=SWING_HIGH, steps=SWING_STEPS):
 def swing_margin(cell, corner, swing_fs, folder, pdk_root):
     deck = (study.BENCHES / "ota1_swing.sp").read_text()
     text = kit.corner_deck(deck, corner, pdk_root, [cell], {"swing_fs": swing_fs})
-    figures = read_figures(simulate(text, folder), study.DECKS["ota1_swing"])
+    figures = read_run(simulate(text, folder), study.DECKS["ota1_swing"], study.DONE)
     return min(value for name, value in figures.items() if name.startswith("margin_"))
 
 
@@ -89,7 +89,7 @@ def offset_step_error(sizes, corner, folder, pdk_root, share=OFFSET_STEP_FS):
     cell.write_text(ota.cell_text("avel_ota1", sizes, False))
     deck = (study.BENCHES / "ota1_step.sp").read_text()
     text = kit.corner_deck(deck, corner, pdk_root, [cell], {"large": share})
-    return read_figures(simulate(text, folder / "ota1_step"), study.DECKS["ota1_step"])
+    return read_run(simulate(text, folder / "ota1_step"), study.DECKS["ota1_step"], study.DONE)
 
 
 # ---- command -----------------------------------------------------------------

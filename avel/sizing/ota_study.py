@@ -14,7 +14,7 @@ from pathlib import Path
 
 from avel import kit
 from avel.blocks import ota
-from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.sizing import SizingError, gmid, hand
 from avel.tech import KitError
 
@@ -75,6 +75,10 @@ DECKS = {
     "ota1_step":  ("large_error_pct", "quarter_error_pct", "error_pct", "large_step_v", "quarter_step_v",
                    "slew_v_per_us"),
 }
+
+
+# Every OTA deck ends its control block with its run count
+DONE = "runs:"
 
 
 class StudyError(Exception):
@@ -142,7 +146,7 @@ def run_deck(name, cell, corner, folder, pdk_root):
     log = simulate(text, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return read_figures(log, DECKS[name]), cpu
+    return read_run(log, DECKS[name], DONE), cpu
 
 
 def evaluate_corner(sizes, corner, folder, pdk_root):
