@@ -51,9 +51,9 @@ The findings and their state are listed below.
        (outputs at 0.24 V).
      - AC decks drive the CMFB control node from an ideal common-mode sense, and transient decks set it
        with ``.ic``.
-     - Covered on the schematic. ``ota1_ac`` holds the output common mode within 4.6 mV of VDD/2, and
-       ``make check-cmfb`` at commit 4820fbd agrees with a ramp on the clocked CMFB within 0.73 dB at
-       every corner (``tests/test_cmfb_ramp.py`` runs it at tt). The comparison first read the AC bench
+     - Covered on the schematic. In ``make report-ota`` at commit 4820fbd, ``ota1_ac`` holds the
+       output common mode within 4.6 mV of VDD/2, and ``make check-cmfb`` at the same commit agrees
+       with a ramp on the clocked CMFB within 0.73 dB at every corner (``tests/test_cmfb_ramp.py`` runs it at tt). The comparison first read the AC bench
        6.0 to 7.3 dB high, because the reset of CS loads each output like a resistor of one period over
        CS, so the AC bench now holds that load and CS is a 2 um unit (README section 4.5).
    * - R5
@@ -263,7 +263,8 @@ The findings and their state are listed below.
      - ``quant_thresholds`` drives the bank from the extracted OTA2, ``o2_common_mode`` holds o2 within
        5 mV of tap 16, and ``ota1_step`` takes the largest step with the thresholds at their limit.
      - Partly covered. ``ota1_step`` takes 0.73 FS, the larger of the loop's 0.7101 FS at OSR 32 and
-       0.7295 FS at OSR 128 with every threshold 0.25 LSB towards zero, and ``tests/test_ota1_step.py``
+       0.7295 FS at OSR 128 with every threshold 0.25 LSB towards zero (``loop.ota1_step_fs`` at commit
+       40db8b2), and ``tests/test_ota1_step.py``
        holds the deck to that figure. The comparator bank and ``tran`` wait for steps 6 and 8.
    * - U3
      - major

@@ -425,7 +425,7 @@ the saturation margin, by 20 mV at ss_hot. The workers share one SQLite storage,
 trials depends on timing, and a second run can choose another point.
 
 The plan's swing of 0.35 V from each rail is not reached. With every device saturated, the largest
-differential output is 0.46 FS at ss_hot, which holds the 0.45 FS that Y2 reaches with the thresholds
+differential output is 0.46 FS at ss_hot (section 4.4), which holds the 0.45 FS that Y2 reaches with the thresholds
 at their limit (plan section 7.4), with 9.9 mV of margin on the NMOS cascode. `make report-ota` at
 commit 8d5529e also runs the ideal loop at ss_hot with both OTAs clipped at that swing. It converts
 -6 dBFS without clipping, and at -4.5 and -3 dBFS it clips Y2 in 12 and 758 cycles of the 32,768 while
@@ -454,9 +454,9 @@ gives the capacitance at each corner before the resistors are set.
 load and 40 fF of estimated wiring. The step starts 4 ns after the f2 edge, the switches stay in f2, and
 the error is the difference between the end of f2 and ten periods later, as a share of the step. The
 large step is 0.73 FS, the largest f2 step of `avel.model.loop` at -6 dBFS with every threshold 0.25 LSB
-towards zero, which is 0.7101 FS at OSR 32 and 0.7295 FS at OSR 128. `tests/test_ota1_step.py` holds the
-deck to the loop's figure, reads below 0.01 % with an ideal 60 dB OTA, and agrees within 10 % with the
-one-pole response of the same network.
+towards zero, which `loop.ota1_step_fs` gave at commit 40db8b2 as 0.7101 FS at OSR 32 and 0.7295 FS at
+OSR 128. `tests/test_ota1_step.py` holds the deck to the loop's figure, reads below 0.01 % with an ideal
+60 dB OTA, and agrees within 10 % with the one-pole response of the same network.
 
 ### 4.4 Figures
 
