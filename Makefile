@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells report-ota check-cmfb lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells report-ota check-cmfb crossings lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -64,6 +64,13 @@ report-ota:
 
 check-cmfb:
 	$(PYTHON) -m avel.checks.cmfb_ramp --out build/cmfb_ramp
+
+# ---- OTA1 at the crossings, outside CI ---------------------------------------
+# NETLIST=build/extracted/avel_ota1.spice runs the extracted cell instead
+
+crossings:
+	rm -rf build/crossings
+	$(PYTHON) -m avel.sizing.crossings --out build/crossings --netlist $(or $(NETLIST),cells/avel_ota1.spice)
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from avel.cells import CELLS
+from avel.cells import BUILT
 
 
 def build(names, out, layouts_only=False):
@@ -14,7 +14,7 @@ def build(names, out, layouts_only=False):
     from avel.views.symbol import read_ports, write_symbol
 
     for name in names:
-        device = CELLS[name]()
+        device = BUILT[name]()
         device.drawing.close()
         gds = out / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
@@ -38,8 +38,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="output folder")
     parser.add_argument("--layouts-only", action="store_true", help="write the GDS files alone")
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    names = args.cells or list(BUILT)
+    unknown = [name for name in names if name not in BUILT]
     if unknown:
         print(f"unknown cell: {', '.join(unknown)}", file=sys.stderr)
         return 2

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from avel import sizing, tech
+from avel.blocks import ota
 from avel.primitives.bootstrap import Part, bootstrap
 from avel.primitives.capunits import capunits
 from avel.draw import Drawing
@@ -98,6 +99,14 @@ def avel_bootstrap():
     return bootstrap("avel_bootstrap", parts, units=8, hold=1, rows=2)
 
 
+def avel_ota1():
+    return ota.layout("avel_ota1", ota.read_sizes())
+
+
+def avel_ota2():
+    return ota.layout("avel_ota2", ota.read_sizes(), half=True)
+
+
 CELLS = {
     "avel_fet_n": avel_fet_n,
     "avel_fet_p": avel_fet_p,
@@ -112,3 +121,11 @@ CELLS = {
     "avel_res_ladder": avel_res_ladder,
     "avel_capunits_dac": avel_capunits_dac,
 }
+
+# blocks built from the cells above, each signed off in its own configuration
+BLOCKS = {
+    "avel_ota1": avel_ota1,
+    "avel_ota2": avel_ota2,
+}
+
+BUILT = {**CELLS, **BLOCKS}

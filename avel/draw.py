@@ -55,10 +55,14 @@ class Drawing:
             self.text(metal + "_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
         self.ports[name] = (metal, (x0, y0, x1, y1))
 
-    def place(self, other, dx=0.0, dy=0.0, mirror=False):
-        """Place another drawing of the same layout, mirrored about the x axis first if asked."""
-        trans = kdb.DTrans(0, mirror, tech.snap(dx), tech.snap(dy))
+    def place(self, other, dx=0.0, dy=0.0, mirror=False, flip=False):
+        """Place another drawing of the same layout.
+
+        mirror turns it over the x axis and flip over the y axis, before the shift.
+        """
+        trans = kdb.DTrans(2 if flip else 0, mirror != flip, tech.snap(dx), tech.snap(dy))
         self.cell.insert(kdb.DCellInstArray(other.cell.cell_index(), trans))
+        return trans
 
     def region(self, name):
         """Merged shapes of one layer in this cell and everything placed in it."""

@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from avel import tech
-from avel.cells import CELLS
+from avel.cells import BUILT as CELLS
 from avel.draw import Drawing
 from avel.views.lef import HEADER, LefError, abstract, write_lef
 
@@ -61,12 +61,19 @@ def inside(rect, box):
 
 # ---- small layouts -----------------------------------------------------------
 
-def tiny(folder, metal=(), labels=(), boundary=(0, 0, 2, 1), name="tiny"):
-    """A cell of met1 rectangles and labels in a 2 by 1 um boundary."""
+def tiny(folder, metal=(), labels=(), boundary=(0, 0, 2, 1), name="tiny", names=()):
+    """A cell of met1 rectangles and labels in a 2 by 1 um boundary.
+
+    A label stands on a small pin shape, as every port does, and a name
+    stands alone, as a label of an inner net does.
+    """
     drawing = Drawing(name)
     for layer, *box in metal:
         drawing.box(layer, *box)
     for layer, text, x, y in labels:
+        drawing.text(layer + "_label", text, x, y)
+        drawing.square(layer + "_pin", x, y, 0.01)
+    for layer, text, x, y in names:
         drawing.text(layer + "_label", text, x, y)
     if boundary:
         drawing.box("boundary", *boundary)
@@ -145,6 +152,19 @@ def test_port_without_a_label_fails(tmp_path):
 def test_label_that_is_no_port_fails(tmp_path):
     gds = tiny(tmp_path, [PAD, OTHER], [("met1", "A", 0.5, 0.5), ("met1", "C", 1.5, 0.5)])
     with pytest.raises(LefError, match="label C is no port"):
+        abstract(gds, "tiny", ports=["A"])
+
+
+def test_label_off_every_pin_names_an_inner_net(tmp_path):
+    gds = tiny(tmp_path, [PAD, OTHER], [("met1", "A", 0.5, 0.5)], names=[("met1", "C", 1.5, 0.5)])
+    macro = read_lef(abstract(gds, "tiny", ports=["A"]))
+    assert macro["pins"] == {"A": [("met1", (0.2, 0.2, 0.8, 0.8))]}
+    assert macro["obs"] == [("met1", (1.2, 0.2, 1.8, 0.8))]
+
+
+def test_name_off_its_metal_still_fails(tmp_path):
+    gds = tiny(tmp_path, [PAD], [("met1", "A", 0.5, 0.5)], names=[("met1", "C", 1.5, 0.5)])
+    with pytest.raises(LefError, match="has no met1 under it"):
         abstract(gds, "tiny", ports=["A"])
 
 

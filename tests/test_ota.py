@@ -63,8 +63,12 @@ def test_ota2_has_half_of_every_width_at_the_same_lengths():
     full, half = widths(one), widths(two)
     assert set(full) == set(half)
     for key, width in full.items():
-        # MIM sides sit on the 5 nm grid
-        assert half[key] == pytest.approx(width / 2, rel=2e-3), key
+        if key[0] in ("XCSP", "XCSM"):
+            # CS stops at the least unit that carries its top-plate track
+            assert half[key] == pytest.approx(max(width / 2, ota.smallest_tracked(1) ** 2)), key
+            continue
+        # MIM sides sit on the 10 nm grid
+        assert half[key] == pytest.approx(width / 2, rel=5e-3), key
 
 
 def test_mirror_fingers_keep_their_width():
@@ -143,3 +147,104 @@ def test_ac_bench_replica_has_the_cell_sizes():
     s = sizes()
     assert float(params["cs_um"]) == s.cs_um
     assert float(params["w_sw"]) == s.w_sw
+
+
+# ---- layout ------------------------------------------------------------------
+
+def test_pair_folds_into_fours_at_the_same_width():
+    assert ota.pair_fold(2.0, 6) == (1.5, 8)
+    assert ota.pair_fold(2.0, 3) == (1.5, 4)
+    assert ota.pair_fold(1.5, 8) == (1.5, 8)
+    with pytest.raises(ota.OtaError, match="grid"):
+        ota.pair_fold(1.01, 6)
+
+
+def test_capacitor_sides_stay_on_twice_the_grid():
+    assert ota.mim_side(3.5, False) == 3.5
+    assert ota.mim_side(3.5, True) == pytest.approx(2.47)
+    # OTA2's CS stops at the least unit that still carries its track
+    assert ota.mim_side(2.0, True) == pytest.approx(ota.smallest_tracked(1))
+    with pytest.raises(ota.OtaError, match="off the 0.01 um grid"):
+        ota.mim_side(3.505, False)
+
+
+def centroid(order, device):
+    places = [place for place, member in enumerate(order) if member == device]
+    return sum(places) / len(places) - (len(order) - 1) / 2
+
+
+@pytest.mark.parametrize("counts, worst", [([6, 1, 1], 0.0), ([2, 2], 0.0), ([5, 5, 1, 1], 0.1), ([3, 3], 0.5)])
+def test_units_sit_round_the_row_centre(counts, worst):
+    order = ota.arrangement(counts)
+    assert [order.count(device) for device in range(len(counts))] == counts
+    for device, count in enumerate(counts):
+        if count > 1:
+            assert abs(centroid(order, device)) <= worst + 1e-9, (counts, order)
+
+
+def test_odd_units_go_to_the_middle_in_the_order_that_centres_the_large_devices():
+    order = ota.arrangement([5, 5, 1, 1])
+    assert abs(centroid(order, 0)) == pytest.approx(0.1)
+    assert abs(centroid(order, 1)) == pytest.approx(0.1)
+    assert ota.arrangement([1, 5, 5, 1]).count(0) == 1
+
+
+def test_departure_order_puts_met2_first_higher_first_and_thin_met1_last():
+    ports = [("B", ("met1", (0, 0, 5, 0.23))), ("S", ("met1", (0, 0.37, 5, 0.63))),
+             ("LOW", ("met2", (0, 1, 5, 1.26))), ("HIGH", ("met2", (0, 3, 5, 3.26))),
+             ("TRACK", ("met3", (0, 4, 5, 4.33)))]
+    assert [name for name, _ in ota.departure_order(ports)] == ["HIGH", "LOW", "TRACK", "S", "B"]
+    assert [name for name, _ in ota.departure_order(ports[::-1])] == ["HIGH", "LOW", "TRACK", "S", "B"]
+
+
+def test_a_row_refuses_devices_of_another_size_or_source():
+    from avel.draw import Drawing
+    fets, _ = ota.parsed(ota.netlist("avel_ota1", sizes()))
+    devices = ota.grouped(fets)
+    layout = Drawing("scratch").layout
+    with pytest.raises(ota.OtaError, match="cannot share a row"):
+        ota.row_cell("mixed", layout, [devices["MT"], devices["MNP"]])
+    with pytest.raises(ota.OtaError, match="cannot share a row"):
+        ota.row_cell("sources", layout, [devices["MNP"], devices["MNM"]])
+
+
+def test_a_single_finger_sits_at_the_row_end():
+    from avel.draw import Drawing
+    fets, _ = ota.parsed(ota.netlist("avel_ota2", sizes(), half=True))
+    devices = ota.grouped(fets)
+    assert devices["MSP"].nf % 2 == 1
+    cell, nets = ota.row_cell("tops", Drawing("scratch").layout, [devices["MSP"], devices["MSM"]],
+                              single=devices["MSP"])
+    assert cell.nf == devices["MSP"].nf + devices["MSM"].nf - 1
+    assert nets[cell.drain_nets[-1]] == "FP"
+
+
+def test_grouped_fingers_add_up_to_the_schematic():
+    fets, caps = ota.parsed(ota.netlist("avel_ota1", sizes()))
+    devices = ota.grouped(fets)
+    assert devices["MIP"].nf == 8 and devices["MIP"].w == 1.5
+    assert devices["MT"].nf == sizes().nf_tail
+    assert {cap[0] for cap in caps} == {"CCP", "CCM", "CSP", "CSM"}
+
+
+@pytest.fixture(scope="module")
+def ota1_block():
+    return ota.layout("avel_ota1", ota.read_sizes())
+
+
+def test_every_port_is_labelled_once_on_a_met4_pin(ota1_block):
+    drawing = ota1_block.drawing
+    labels = [text.string for text in drawing.texts("met4_label", nested=False)]
+    for port in ota.PORTS:
+        assert labels.count(port) == 1, port
+        assert drawing.ports[port][0] == "met4"
+    for inner in ("CMC", "VBN", "TAIL"):
+        assert labels.count(inner) == 1, inner
+
+
+def test_the_halves_mirror_each_other(ota1_block):
+    trunks = ota1_block.trunks
+    for left, right in ota.HALVES.items():
+        assert trunks[("left", left)] == pytest.approx(-trunks[("right", right)])
+        assert ota1_block.reach[("left", left)] == pytest.approx(ota1_block.reach[("right", right)])
+    assert ("right", "INP") not in trunks and ("left", "INM") not in trunks

@@ -15,7 +15,7 @@ import pytest
 from avel.primitives import guardring as guardring_module
 from avel import tech
 from avel.checks import rules
-from avel.cells import CELLS
+from avel.cells import BUILT as CELLS
 from avel.draw import Drawing
 from avel.checks.rules import RulesError, check, main
 

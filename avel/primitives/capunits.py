@@ -216,6 +216,12 @@ def smallest_pitch(size):
     return tech.snap_up(size + TAB_REACH + R["bottom_plate_space"] + ENCLOSURE)
 
 
+def smallest_tracked(groups=1):
+    """Smallest unit over which `groups` top-plate tracks still fit."""
+    track = R["via3"] + 2 * R["met4_encl_via3"]
+    return tech.snap_up(2 * (TAB_REACH + R["met4_space"]) + groups * track + (groups - 1) * TRACK_GAP)
+
+
 def check_request(groups, rows, columns, size, pitch, ring, dummy_net):
     if not isinstance(groups, dict) or not groups:
         raise tech.KitError("groups must map each top-plate net to its list of bit nets")

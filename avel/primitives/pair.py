@@ -28,6 +28,7 @@ class Pair:
     ports: list
     spice: str
     rows: list
+    sources: list
 
     @property
     def cell(self):
@@ -41,17 +42,19 @@ def patterns(units):
     return lower, upper
 
 
-def pair(name, device, w, l, fingers=8, kind="p", kit=tech.KIT):
+def pair(name, device, w, l, fingers=8, kind="p", room=0.0, kit=tech.KIT, drawing=None, labels=True):
     """Draw two devices of `fingers` fingers each in two rows (ABBA over BAAB).
 
     Each row holds half of every side in units of two fingers sharing a drain.
     The upper row is mirrored, so the tracks of both rows face each other, and
     side 1 is joined on the left and side 2 on the right. Sources run out to
-    both sides, and the whole pair sits in a ring tied to B.
+    both sides, and the whole pair sits in a ring tied to B. room widens the
+    ring's opening on both sides, so that a block can bring the side links
+    out on higher metal inside the ring.
     """
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
         raise tech.KitError(f"{fingers!r} fingers per side must be a multiple of 4")
-    d = Drawing(name)
+    d = drawing or Drawing(name)
 
     # ---- rows ---------------------------------------------------------------
     rows = []
@@ -99,7 +102,8 @@ def pair(name, device, w, l, fingers=8, kind="p", kit=tech.KIT):
         ports.setdefault("S", []).append(("met2", link))
 
     # ---- ring -----------------------------------------------------------------
-    opening = opening_around(d)
+    x0, y0, x1, y1 = opening_around(d)
+    opening = (tech.snap(x0 - room), y0, tech.snap(x1 + room), y1)
     claim_ring(d, outline(opening), kind, "B")
     guardring(d, opening, kind=kind, net="B")
     inset = (WIDTH - METAL) / 2
@@ -112,11 +116,11 @@ def pair(name, device, w, l, fingers=8, kind="p", kit=tech.KIT):
     # ---- ports ----------------------------------------------------------------
     for port in PORTS:
         for metal, box in ports[port] if port == "S" else [ports[port]]:
-            d.port(port, metal, *box)
+            d.port(port, metal, *box, label=labels)
 
     lines = []
     for index, row in enumerate(rows):
         lines += device_lines(f"R{index + 1}M", device, w, l, row.nf, True,
                               gate_nets=row.gate_nets, drain_nets=row.drain_nets)
     spice = f".subckt {name} {' '.join(PORTS)}\n" + "\n".join(lines) + f"\n.ends {name}\n"
-    return Pair(d, device, w, l, fingers, PORTS, spice, rows)
+    return Pair(d, device, w, l, fingers, PORTS, spice, rows, ports["S"])

@@ -119,7 +119,7 @@ def claim_net(drawing, old, new):
     The fet row claims its dummies on its own bulk port B, which this cell
     calls VSS or VDD, and the rule script looks the claimed net up by label.
     """
-    for layer in ("mark_dummy", "mark_row"):
+    for layer in ("mark_ring", "mark_dummy", "mark_row"):
         shapes = drawing.cell.shapes(drawing.layer(layer))
         for shape in list(shapes.each(kdb.Shapes.STexts)):
             words = shape.text_string.split()

@@ -76,6 +76,7 @@ def find_pins(layout, cell, metals, polygons, path):
     labelled = {}
 
     for metal in tech.METALS:
+        pins = region(layout, cell, metal + "_pin")
         for text in texts(layout, cell, metal + "_label"):
             name = text.string.strip()
             point = text.position()
@@ -86,7 +87,9 @@ def find_pins(layout, cell, metals, polygons, path):
             under = [index for index, polygon in enumerate(polygons[metal]) if polygon.inside(point)]
             if not under:
                 raise LefError(f"{path}: label {where} has no {metal} under it")
-            labelled.setdefault(name, []).append((metal, under[0], where))
+            # a label off every pin shape names an inner net
+            if not pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1))).is_empty():
+                labelled.setdefault(name, []).append((metal, under[0], where))
 
     # one net per name, and no two names on one net
     nets = {}

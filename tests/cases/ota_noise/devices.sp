@@ -45,7 +45,7 @@ LFBM    outp inm 1e9
 * of the first finger of side p, so the drain current noise can be read
 * through a zero-volt source and a current-controlled source of 1 ohm.
 
-XPAIR   dpair gpair spair 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR   dpair gpair spair 0 sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 VGPAIR  gpair 0 dc 0 ac 1
 VSPAIR  spair 0 0
 VDPAIR  dpair 0 0

@@ -1,0 +1,167 @@
+=========================
+OTA1 at the crossing runs
+=========================
+
+1. Design
+=========
+
+OTA1 (``avel_ota1``) is the folded-cascode OTA of the first integrator, with an LVT NMOS input pair on a
+tail of twelve ``sky130_fd_pr__nfet_01v8`` fingers (XMT1 to XMT12) biased from VBN. Its gain and settling
+rows are judged by the sign-off runs at tt, ss_hot and ff_cold. The crossing runs below are made outside
+CI, at corners where the transistors, the supply and the passives do not move together as they do in the
+three signed-off corners.
+
+2. Crossings
+============
+
+Four crossings are run. The two transistor crossings keep the passives of the signed-off corner of the
+same process (ss_hot or ff_cold), so only temperature and supply move away from it. The two passive
+crossings are ss_hot and ff_cold with the resistor and capacitor corner words of the kit turned to the
+opposite extreme.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - VDD (V)
+     - Temp (C)
+     - res
+     - cap
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 85
+     - low
+     - low
+   * - ss_hot_rc_low
+     - ss
+     - 1.62
+     - 85
+     - low
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - 1.98
+     - -40
+     - high
+     - high
+
+3. Results
+==========
+
+The figures below were made on the schematic, ``cells/avel_ota1.spice`` at commit acfeedf, by the command
+in section 5. The gain is ``gain_db`` of the ``ota1_ac`` bench and the settling error is ``error_pct`` of
+the ``ota1_step`` bench, each against its row of the specification (``ota1_gain`` at least 60 dB,
+``ota1_settling`` at most 0.1 %). The output common-mode error of the AC operating point is given to show
+that the CMFB sense held the outputs at VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain_db (dB)
+     - error_pct (%)
+     - Output CM error (mV)
+     - Tail margin (V)
+     - CPU (s)
+   * - ss_cold
+     - 66.200
+     - 0.000153
+     - +2.19
+     - 0.0430
+     - 25.6
+   * - ff_hot_low
+     - 67.174
+     - 0.00164
+     - -1.82
+     - not run
+     - 23.9
+   * - ss_hot_rc_low
+     - 66.892
+     - 0.00152
+     - +1.02
+     - not run
+     - 26.3
+   * - ff_cold_rc_high
+     - 67.753
+     - 0.0000392
+     - -4.61
+     - not run
+     - 23.8
+
+OTA1 meets both rows at every crossing. The least gain is 66.20 dB at ss_cold, 6.2 dB above the row,
+and the largest settling error is 0.00164 % at ff_hot_low. The tail margin is measured at ss_cold only,
+as section 4 describes. The CPU column holds the AC and step runs of each crossing, and the tail run
+took a further 0.4 s. All nine runs together took 100.0 CPU seconds of ngspice, 50 s on two workers.
+
+4. Tail margin
+==============
+
+The tail has least room at ss, -40 C and 1.62 V, where the input common mode during reset is VDD/2
+(0.81 V). Its margin is vds - vdsat of a tail finger at that operating point, from the circuit of the
+``ota1_swing`` bench held at zero differential output. That bench probes devices by their schematic
+names, so its control block is replaced by one that probes every finger with its gate on VBN between TAIL
+and VSS, as found in the netlist, and the least margin is given. ngspice reports vds turned over on a
+finger listed with its source on TAIL, so its sign is turned back before the margin is taken. The run
+fails unless every probed vds matches the TAIL node within 5 mV and the inputs sit within 1 mV of 0.81 V.
+
+The tail figures at ss_cold are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Fingers probed
+     - XMT1 to XMT12
+   * - Least margin (XMT1)
+     - 0.0430 V
+   * - vds
+     - 0.1705 V
+   * - vdsat
+     - 0.1275 V
+   * - Input common mode
+     - 0.8100 V
+
+The twelve fingers read the same margin. The tail stays saturated, but with 43 mV to spare against
+the 0.15 to 0.23 V that the review found (AVEL architecture, section 7.4). The sizing study holds the
+tail only to a margin of at least zero, so nothing in CI keeps this room.
+
+On the schematic the margin agrees with ``margin_tail_mid`` of the unchanged ``ota1_swing`` bench within
+10 uV, and on a copy of the schematic with every instance renumbered and each tail finger on its own
+resistor piece of TAIL, as an extraction names them, it agrees within 1 mV. Both comparisons are in
+``tests/test_crossings.py``.
+
+5. Method
+=========
+
+The figures of sections 3 and 4 were printed by the command below, run in the repository at commit
+acfeedf. The OTA cells in the working tree were being changed at the time, so ``--commit`` made the
+command read the netlist and the three benches from that commit. The crossings module itself was not yet
+part of any commit.
+
+.. code-block:: sh
+
+   python -m avel.sizing.crossings --out build/crossings --netlist cells/avel_ota1.spice --commit acfeedf
+
+Each deck is composed with the kit section of its process, the resistor and capacitor files of its
+passive words, ``.option seed=1``, its temperature and supply, and is run by ngspice in batch mode in its
+own folder with one thread. The runs are shared over two worker processes. A run that fails, stops an
+analysis or prints no figure fails the command, and so does a figure past its row. ``make crossings``
+runs the same study on the schematic of the working tree.
+
+6. Status
+=========
+
+Every figure in this report was made on the schematic, with no wiring parasitics. The run on the
+extracted netlist is still to come. Once ``signoff extract signoff/modulator.toml avel_ota1`` has written
+``build/extracted/avel_ota1.spice``, it is run by ``make crossings
+NETLIST=build/extracted/avel_ota1.spice``, and the figures of sections 3 and 4 are replaced by its
+figures.
