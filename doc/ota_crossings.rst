@@ -56,11 +56,14 @@ opposite extreme.
 3. Results
 ==========
 
-The figures below were made on the schematic, ``cells/avel_ota1.spice`` at commit acfeedf, by the command
-in section 5. The gain is ``gain_db`` of the ``ota1_ac`` bench and the settling error is ``error_pct`` of
-the ``ota1_step`` bench, each against its row of the specification (``ota1_gain`` at least 60 dB,
+The figures below were made on the extracted OTA1 of commit 8769365, the netlist that
+``signoff extract signoff/modulator.toml avel_ota1`` writes from its layout, by the command in section 5.
+The gain is ``gain_db`` of the ``ota1_ac`` bench and the settling error is ``error_pct`` of the
+``ota1_step`` bench, each against its row of the specification (``ota1_gain`` at least 60 dB,
 ``ota1_settling`` at most 0.1 %). The output common-mode error of the AC operating point is given to show
-that the CMFB sense held the outputs at VCM.
+that the CMFB sense held the outputs at VCM. The last two columns repeat the gain and settling error of
+the schematic at commit acfeedf, before the layout, whose input pair was six fingers of 2 um a side
+instead of the eight of 1.5 um that the layout draws.
 
 .. list-table::
    :header-rows: 1
@@ -69,37 +72,43 @@ that the CMFB sense held the outputs at VCM.
      - gain_db (dB)
      - error_pct (%)
      - Output CM error (mV)
-     - Tail margin (V)
      - CPU (s)
+     - Schematic gain_db (dB)
+     - Schematic error_pct (%)
    * - ss_cold
+     - 66.111
+     - 0.000264
+     - +2.42
+     - 30.5
      - 66.200
      - 0.000153
-     - +2.19
-     - 0.0430
-     - 25.6
    * - ff_hot_low
+     - 67.151
+     - 0.00203
+     - -1.80
+     - 32.0
      - 67.174
      - 0.00164
-     - -1.82
-     - not run
-     - 23.9
    * - ss_hot_rc_low
+     - 66.823
+     - 0.00185
+     - +1.20
+     - 28.9
      - 66.892
      - 0.00152
-     - +1.02
-     - not run
-     - 26.3
    * - ff_cold_rc_high
+     - 67.718
+     - 0.000663
+     - -4.59
+     - 31.2
      - 67.753
      - 0.0000392
-     - -4.61
-     - not run
-     - 23.8
 
-OTA1 meets both rows at every crossing. The least gain is 66.20 dB at ss_cold, 6.2 dB above the row,
-and the largest settling error is 0.00164 % at ff_hot_low. The tail margin is measured at ss_cold only,
-as section 4 describes. The CPU column holds the AC and step runs of each crossing, and the tail run
-took a further 0.4 s. All nine runs together took 100.0 CPU seconds of ngspice, 50 s on two workers.
+The extracted OTA1 meets both rows at every crossing. The least gain is 66.11 dB at ss_cold, 6.1 dB above
+the row, and the largest settling error is 0.00203 % at ff_hot_low. Nothing had to be mended. The tail
+margin is measured at ss_cold only, as section 4 describes. The CPU column holds the AC and step runs of
+each crossing, and the tail run took a further 0.54 s. All nine runs together took 123.2 CPU seconds of
+ngspice, 62 s on two workers.
 
 4. Tail margin
 ==============
@@ -112,27 +121,31 @@ and VSS, as found in the netlist, and the least margin is given. ngspice reports
 finger listed with its source on TAIL, so its sign is turned back before the margin is taken. The run
 fails unless every probed vds matches the TAIL node within 5 mV and the inputs sit within 1 mV of 0.81 V.
 
-The tail figures at ss_cold are listed below.
+The tail figures at ss_cold are listed below for the extracted netlist (commit 8769365) and the schematic
+(commit acfeedf).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Fingers probed
-     - XMT1 to XMT12
-   * - Least margin (XMT1)
-     - 0.0430 V
+     - Extracted
+     - Schematic
+   * - Least margin
+     - 0.0395 V (x110)
+     - 0.0430 V (XMT1)
    * - vds
+     - 0.1670 V
      - 0.1705 V
    * - vdsat
      - 0.1275 V
+     - 0.1275 V
    * - Input common mode
      - 0.8100 V
+     - 0.8100 V
 
-The twelve fingers read the same margin. The tail stays saturated, but with 43 mV to spare against
-the 0.15 to 0.23 V that the review found (AVEL architecture, section 7.4). The sizing study holds the
-tail only to a margin of at least zero, so nothing in CI keeps this room.
+The tail stays saturated, but with 39.5 mV to spare against the 0.15 to 0.23 V that the review found
+(AVEL architecture, section 7.4). The sizing study holds the tail only to a margin of at least zero, so
+nothing in CI keeps this room.
 
 On the schematic the margin agrees with ``margin_tail_mid`` of the unchanged ``ota1_swing`` bench within
 10 uV, and on a copy of the schematic with every instance renumbered and each tail finger on its own
@@ -142,26 +155,20 @@ resistor piece of TAIL, as an extraction names them, it agrees within 1 mV. Both
 5. Method
 =========
 
-The figures of sections 3 and 4 were printed by the command below, run in the repository at commit
-acfeedf. The OTA cells in the working tree were being changed at the time, so ``--commit`` made the
-command read the netlist and the three benches from that commit. The crossings module itself was not yet
-part of any commit.
+The extracted figures of sections 3 and 4 were printed by the command below, with the layout built and
+extracted from commit 8769365. ``--commit`` makes the command read the three benches from that commit,
+and the extracted netlist, which is not tracked, from the working tree.
 
 .. code-block:: sh
 
-   python -m avel.sizing.crossings --out build/crossings --netlist cells/avel_ota1.spice --commit acfeedf
+   make views
+   signoff extract signoff/modulator.toml avel_ota1
+   python -m avel.sizing.crossings --out build/crossings --netlist build/extracted/avel_ota1.spice \
+       --commit 8769365 --workers 2
 
-Each deck is composed with the kit section of its process, the resistor and capacitor files of its
-passive words, ``.option seed=1``, its temperature and supply, and is run by ngspice in batch mode in its
-own folder with one thread. The runs are shared over two worker processes. A run that fails, stops an
-analysis or prints no figure fails the command, and so does a figure past its row. ``make crossings``
-runs the same study on the schematic of the working tree.
-
-6. Status
-=========
-
-Every figure in this report was made on the schematic, with no wiring parasitics. The run on the
-extracted netlist is still to come. Once ``signoff extract signoff/modulator.toml avel_ota1`` has written
-``build/extracted/avel_ota1.spice``, it is run by ``make crossings
-NETLIST=build/extracted/avel_ota1.spice``, and the figures of sections 3 and 4 are replaced by its
-figures.
+The schematic figures came from the same command with ``--netlist cells/avel_ota1.spice --commit
+acfeedf``. Each deck is composed with the kit section of its process, the resistor and capacitor files of
+its passive words, ``.option seed=1``, its temperature and supply, and is run by ngspice in batch mode in
+its own folder with one thread. The runs are shared over two worker processes. A run that fails, stops an
+analysis or prints no figure fails the command, and so does a figure past its row. ``make crossings
+NETLIST=build/extracted/avel_ota1.spice`` runs the same study on the extracted cell of the working tree.

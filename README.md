@@ -48,9 +48,9 @@ right. The source buses are joined on met2 at both sides, and the tap rails run 
 extracted netlist of the CI run at commit 58a91df, D1 and D2 each carry 5.37 fF of wiring capacitance and
 G1 and G2 each carry 6.50 fF.
 
-OTA1 and OTA2 exist as schematics with their benches (section 4), and their rows are judged on the
-schematics in `signoff/modulator.toml`. The other blocks of the modulator and the bias generator are not
-built yet. Every part that is missing is a row of `signoff/pending`.
+OTA1 and OTA2 are the first blocks (section 4). `signoff/modulator.toml` signs both off in DRC, LVS,
+extraction and LEF, and judges their rows on the extracted netlists. The other blocks of the modulator and
+the bias generator are not built yet. Every part that is missing is a row of `signoff/pending`.
 
 ### 2.1 Mirror ratio
 
@@ -358,8 +358,8 @@ OTA1 noise is not in any of these figures, because OTA1 did not exist then. Sect
 CMC. `avel_ota2` is OTA1 at half of every width and the same lengths. The kit picks a model bin by the
 width of a finger, so OTA2 halves the finger counts and halves a width only where a device has a single
 finger. Both schematics are written by `python -m avel.blocks.ota` from `sizing/ota.toml`, and a test
-requires the committed cells to equal what the generator writes. Only the schematics exist. Their layouts,
-LEF and symbols follow with the layout issue. The ports are listed below.
+requires the committed cells to equal what the generator writes. The layouts are drawn from the same
+netlists (section 4.8). The ports are listed below.
 
 | Port        | Function                                                                   |
 |-------------|----------------------------------------------------------------------------|
@@ -375,11 +375,12 @@ LEF and symbols follow with the layout issue. The ports are listed below.
 Every PMOS finger on VBP carries a quarter of the 10 uA reference, because the reference diode is four
 fingers of the same `pfet_01v8` of 3/1 um, and every NMOS finger of the tail and sinks carries the same
 2.5 uA. Three bias branches of 5 uA each make VBN (tail, sinks and CMFB reference), the NMOS cascode gate
-VBNC and the PMOS cascode gate VBPC. The sizes that the study chose are listed below.
+VBNC and the PMOS cascode gate VBPC. The sizes that the study chose are listed below, with the input pair
+drawn as eight fingers of 1.5 um instead of the study's six of 2 um (section 4.8).
 
 | Group                 | Device          | W/L (um)  | Fingers | Current (uA) |
 |-----------------------|-----------------|-----------|---------|--------------|
-| input pair, a side    | nfet_01v8_lvt   | 2/0.75    | 6       | 15           |
+| input pair, a side    | nfet_01v8_lvt   | 1.5/0.75  | 8       | 15           |
 | tail                  | nfet_01v8       | 1.5/2     | 12      | 30           |
 | PMOS source, a side   | pfet_01v8       | 3/1       | 10      | 25           |
 | PMOS cascode, a side  | pfet_01v8       | 4/1       | 8       | 10           |
@@ -434,7 +435,8 @@ SINAD at OSR 32 stays at 68.84 and 68.05 dB. The `tests/test_loop.py` case of pl
 
 ### 4.3 Benches
 
-The OTA benches are listed below. All run on the schematics until the layouts exist.
+The OTA benches are listed below. The sign-off runs `ota1_ac`, `ota1_step` and `ota_reset` on the
+extracted cells, and the others run on the schematics.
 
 | Bench        | Deck                   | What it measures                                                                 |
 |--------------|------------------------|----------------------------------------------------------------------------------|
@@ -460,7 +462,8 @@ OSR 128. `tests/test_ota1_step.py` holds the deck to the loop's figure, reads be
 
 ### 4.4 Figures
 
-The figures below were printed by `make report-ota` at commit 4820fbd on the schematic. The gain and the
+The figures below were printed by `make report-ota` at commit 4820fbd on the schematic, whose input pair
+was still six fingers of 2 um a side. The gain and the
 unity-gain frequency come from `ota1_ac`, gm and the saturation margin from `ota1_swing`, and the settling
 error and slew rate from `ota1_step`.
 
@@ -477,9 +480,24 @@ error and slew rate from `ota1_step`.
 | supply current (uA)                      | 62.1      | 62.2      | 61.7      |
 | output common mode, ideal sense (mV)     | -3.2      | +1.0      | -4.6      |
 
+The same rows after extraction, from the sign-off run at commit 8769365, are listed below. The unity-gain
+frequency is about 16 % lower than on the schematic, whose pair was not yet folded, and each output now
+carries 55 fF of wiring. The settling error at ss_hot grows to 0.0051 %, about 20 times below the row.
+
+| Figure (extracted)                       | tt        | ss_hot    | ff_cold   |
+|------------------------------------------|-----------|-----------|-----------|
+| DC gain (dB)                             | 67.47     | 64.88     | 69.74     |
+| unity-gain frequency into 270 fF (MHz)   | 85.8      | 74.2      | 101.1     |
+| settling error, 0.73 FS (%)              | 1.6e-4    | 5.1e-3    | 2.0e-5    |
+| settling error, FS/4 (%)                 | 1.6e-5    | 6.6e-7    | 1.6e-5    |
+| slew rate, differential (V/us)           | 64.4      | 57.1      | 73.4      |
+| supply current (uA)                      | 62.1      | 62.2      | 61.7      |
+| output common mode, ideal sense (mV)     | -3.1      | +1.2      | -4.6      |
+
 At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
 (ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
-worst device, a PMOS source, 33 mV. The settling errors are far below the row, because the closed-loop
+worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with 66.11 dB
+at worst, and leave the tail 39.5 mV (OTA1 at the crossing runs, sections 3 and 4). The settling errors are far below the row, because the closed-loop
 time constant is about 4 ns against 72 ns of settling, while the slew budget sets the tail.
 
 ### 4.5 CMFB against a clocked ramp
@@ -534,7 +552,80 @@ commit 4820fbd read below 1e-8 mV at every corner. The 40 samples of the stretch
 at tt, from the sign-off run at commit 4820fbd, gave 0.67 to 24.86 mV (mean 7.46 mV, sigma 5.14 mV), and 5 of 40 meet 2 mV. The residual
 is the offsets of the two OTAs, since reset stores neither, and a behavioural check in
 `tests/test_ota_reset.py` gives Y2 = 1.9 Vos2 + 0.5 Vos1. Meeting the row needs offset storage in reset
-or chopping, which the plan does not have.
+or chopping, which the plan does not have. On the extracted cells, the sign-off run at commit 8769365
+read 1.83 to 20.17 mV (mean 7.00 mV, sigma 4.70 mV), 2 of 40 within 2 mV, and `signoff sim` of the bench
+without mismatch read 0.006 mV for OTA1 and 0.08 mV for OTA2.
+
+### 4.8 Layout
+
+Both OTAs are drawn by `python -m avel.build` from the same netlist that writes their schematics, so the
+devices of the layout and of `cells/` come from one list. The layout is mirrored about a vertical axis.
+The cells that hold both sides of the circuit (the input pair in its p+ ring, the interdigitated rows of
+the tail, sinks and PMOS sources, and the two bias diodes) sit across the axis, and the cells of one side
+(the NMOS and PMOS cascodes, CC and CS, and the CMFB and reset gates) sit left and right of it, the right
+one the mirror image of the left one. Every part is a primitive (`fet`, `pair`, `tgate`, `capunits`), and
+`avel/blocks/compose.py` places them by their outlines and joins them by their named ports. A port leaves
+on its own metal to a met2 riser beside its cell, the riser climbs to a met3 lane above the cell, and the
+lane runs to the met4 trunk of its net in the channel at the outer edge of its side. The nets of the left
+half (INP, FM, NM, OUTM, SOM, SCM) run in the left channel, those of the right half in the right one, and
+every shared net in both. Every port and the inner nets CMC, VBN, VBNC, VBPC, TAIL, FP, FM, NP and NM are
+labelled on their trunks, so the extracted netlist keeps the names that the benches probe.
+
+Three rules come from the first extracted runs, and `ota_reset` at tt without mismatch shows each of them.
+A first floorplan with the NMOS cells on one side of a single channel and the PMOS cells on the other
+left the two halves unlike. It gave INP 4.0 fF to PH1B where INM had 0.1 fF, and a residual of 55.4 mV
+with OTA1's outputs 130 mV below VCM. The mirrored halves took the residual to 0.006 mV for OTA1 and
+0.29 mV for OTA2. In that layout the switched nodes SOP, SOM, SCP and SCM still ran to the channels and
+carried 20 fF each, about twice the 10.2 fF of CS at tt, and the clocked CMFB held the outputs 251 mV
+(OTA1) and 346 mV (OTA2) below VCM. Short trunks of their own, between the CMFB gates and CS at the end of
+each gate row, took the nodes to 9.7 fF and OTA1's outputs to 205 mV below VCM. The larger cause was the
+clocks, with 1.98 fF from PH1 onto SCP, and the same netlist with every capacitor to a clock taken out
+read 45 mV. The lanes above the gates are therefore stacked with the switched nodes lowest, the gate
+inputs next and the clocks and rails highest, one lane apart, and a free riser place separates each Z
+riser from the clock risers beside it. That takes both OTAs' outputs to 45 mV below VCM, against 35 mV on
+the schematic, and the residual to 0.006 mV and 0.08 mV. The figures of the final layout are in the
+table below, from the wiring report
+(`python -m avel.checks.wiring build/extracted/avel_ota1.spice INP INM OUTP OUTM CMC SOP SCP`) on the
+netlists that `signoff extract` writes at commit 8769365.
+
+| Net            | OTA1 (fF) | OTA2 (fF) |
+|----------------|-----------|-----------|
+| INP, INM       | 23.8      | 19.7      |
+| OUTP, OUTM     | 55.5      | 51.1      |
+| CMC            | 80.0      | 72.6      |
+| SOP, SOM       | 8.2       | 7.3       |
+| SCP, SCM       | 8.3       | 7.4       |
+
+The sum counts every capacitor on the net, couplings in full. An AC run of the same capacitors with 1 A
+at 1 MHz into INP and every other node at ground reads 23.816 fF, as the sum does, and
+`tests/test_wiring.py` repeats that comparison on a small case.
+
+Two sizes differ from the study's. The pair primitive places units of two fingers ABBA over BAAB, so a
+side takes a multiple of four fingers, and the study's six fingers of 2 um are drawn as eight of 1.5 um
+at the same width and length (four of 1.5 um in OTA2). OTA2's CS would be 1.415 um at half the area,
+below the 1.74 um that `capunits` needs for its top-plate track, so it is 1.74 um. A row holds one
+device with an odd finger count at its right end, so the odd fingers of OTA2's MSM, MRN, MRC and MSC take
+rows of their own. The cells are large, 12,140 um2 for OTA1 and 14,268 um2 for OTA2 in the sign-off run at commit
+8769365, against about 2,500 um2 for both in the plan. Most of it is routing: every net runs to a channel
+outside the widest band, the gate rows with CS set that width, and each cell has a band of lanes above
+it. OTA2 is the larger because those single-finger rows add four bands.
+
+### 4.9 Half-width pair
+
+The fault of the specification halves each side of OTA1's input pair, in the schematic and in the layout
+(`tests/faults/ota1_half_pair.patch`, entries `ota1_half_pair_gain` and `ota1_half_pair_settling`). The
+sign-off run at commit 8769365 read the figures below on the patched and unpatched extracted cells.
+
+| Figure                          | tt              | ss_hot          | ff_cold         |
+|---------------------------------|-----------------|-----------------|-----------------|
+| DC gain, unpatched (dB)         | 67.47           | 64.88           | 69.74           |
+| DC gain, patched (dB)           | 65.63           | 62.68           | 68.18           |
+| settling error, unpatched (%)   | 1.6e-4          | 5.1e-3          | 2.0e-5          |
+| settling error, patched (%)     | 1.9e-4          | 4.8e-3          | 1.7e-5          |
+
+The patch costs 1.6 to 2.2 dB, which the 4.9 dB of margin at ss_hot absorbs, and it leaves the settling
+error within a factor of 1.2, so neither row catches it. Both misses stay in `signoff/pending`, because the
+design is not weakened to catch a fault.
 
 ## 5. Tools
 
@@ -581,9 +672,11 @@ ramp comparison at tt, and the tests of the other modules run them on small case
 | `make ota-cells`  | writes `cells/avel_ota1.spice` and `cells/avel_ota2.spice` from the sizes   |
 | `make report-ota` | prints the figures of the committed sizes at every corner and the crossing  |
 | `make check-cmfb` | compares `ota1_ac` with the clocked ramp at every corner, fails past 1 dB   |
+| `make crossings`  | runs `ota1_ac`, `ota1_step` and the tail margin at the crossings; `NETLIST=` picks the extracted cell |
 
-`python -m avel.sizing.hand` prints the hand sizes and their budget, and `python -m avel.model.ota_noise`
-prints the noise figures and the SINAD with and without the OTA noise.
+`python -m avel.sizing.hand` prints the hand sizes and their budget, `python -m avel.model.ota_noise`
+prints the noise figures and the SINAD with and without the OTA noise, and `python -m avel.checks.wiring
+NETLIST NET ...` prints the wiring capacitance of nets in an extracted netlist.
 
 A design is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on `signoff/pending`, the project's list of open items. Because a bench that
@@ -603,11 +696,11 @@ The repository is laid out as follows.
 |---------------------|------------------------------------------------------------------------------|
 | `avel/`             | Python package: `tech`, `draw`, `kit`, `cells` and `build` at the top        |
 | `avel/primitives/`  | fet, mirror, pair, tgate, bootstrap, capunits, resistor, guardring           |
-| `avel/blocks/`      | OTAs and the later blocks of the modulator and the bias                      |
+| `avel/blocks/`      | placement and routing by net (`compose`), the OTAs, later blocks             |
 | `avel/views/`       | LEF, symbol and picture writers                                              |
-| `avel/checks/`      | rule script, device-voltage check, report gate, mirror bench check           |
+| `avel/checks/`      | rule script, device-voltage check, report gate, mirror bench, wiring report  |
 | `avel/model/`       | loop model, decimator and spectrum, sampled noise                            |
-| `avel/sizing/`      | reader of the committed sizes, hand equations and the Optuna studies         |
+| `avel/sizing/`      | reader of the committed sizes, hand equations, Optuna studies, crossings     |
 | `cells/`            | SPICE netlist of every cell (the schematics)                                 |
 | `benches/`          | ngspice decks and bench commands                                             |
 | `va/`               | Verilog-A models                                                             |
