@@ -65,9 +65,6 @@ class Placed:
         moved = self.trans * kdb.DBox(*box)
         return metal, (moved.left, moved.bottom, moved.right, moved.top)
 
-    def net(self, name):
-        return self.nets.get(name, name)
-
     @property
     def box(self):
         moved = self.trans * self.drawing.bbox()
@@ -253,12 +250,6 @@ class Block:
         # a pad between two cuts is all the metal it has, so it keeps the least area
         for metal in METALS[first + 1:last]:
             self.drawing.square(metal, x, y, tech.snap_up(math.sqrt(R[metal + "_area"])))
-
-    def top(self):
-        """Highest lane drawn so far, with its spacing."""
-        if not self.lanes:
-            return -math.inf
-        return tech.snap(max(lane.slot for lane in self.lanes) * LANE_PITCH + LANE / 2 + LANE_SPACE)
 
 
 class Holder:

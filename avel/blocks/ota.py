@@ -457,7 +457,7 @@ class Stack:
         for port, net in nets.items():
             place = placed.port(port)
             for side in self.side_of(net):
-                if sources and port in ("S",) and side in sources:
+                if sources and port == "S" and side in sources:
                     place = placed.moved(sources[side])
                 leaving[side].append((port, net, place))
         cursors = {}
