@@ -309,6 +309,19 @@ def test_command_passes_when_every_corner_agrees(tmp_path, monkeypatch, capsys):
     assert "worst ss_hot" in output
 
 
+def test_command_runs_the_netlist_it_is_given(tmp_path, monkeypatch):
+    seen = []
+
+    def run(corner, folder, pdk_root, cells=None, **_):
+        seen.append(cells)
+        return constructed(corner["name"], difference=0.1)
+    monkeypatch.setattr(cmfb_ramp, "run", run)
+
+    assert cmfb_ramp.main(["--corners", "tt", "--out", str(tmp_path)]) == 0
+    assert cmfb_ramp.main(["--corners", "tt", "--out", str(tmp_path), "--netlist", "extracted.spice"]) == 0
+    assert seen == [cmfb_ramp.CELLS, [Path("extracted.spice")]]
+
+
 def test_command_fails_on_one_corner_past_limit(tmp_path, monkeypatch, capsys):
     fake_runs(monkeypatch, {"tt": -0.2, "ss_hot": -1.1, "ff_cold": 0.3})
 

@@ -189,6 +189,7 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corner names")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(ROOT / "build" / "cmfb_ramp"))
+    parser.add_argument("--netlist", default=str(CELLS[0]), help="netlist holding .subckt avel_ota1")
     arguments = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -205,7 +206,7 @@ def main(argv=None):
     for name in names:
         try:
             corner = kit.corner_named(arguments.limits, name)
-            result = run(corner, Path(arguments.out) / name, pdk_root)
+            result = run(corner, Path(arguments.out) / name, pdk_root, cells=[Path(arguments.netlist)])
         except (CheckError, KitError) as error:
             print(f"cmfb_ramp: {name}: {error}")
             failed.append(name)

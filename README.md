@@ -568,8 +568,9 @@ one the mirror image of the left one. Every part is a primitive (`fet`, `pair`, 
 on its own metal to a met2 riser beside its cell, the riser climbs to a met3 lane above the cell, and the
 lane runs to the met4 trunk of its net in the channel at the outer edge of its side. The nets of the left
 half (INP, FM, NM, OUTM, SOM, SCM) run in the left channel, those of the right half in the right one, and
-every shared net in both. Every port and the inner nets CMC, VBN, VBNC, VBPC, TAIL, FP, FM, NP and NM are
-labelled on their trunks, so the extracted netlist keeps the names that the benches probe.
+every shared net in both. Every port and every inner net (CMC, VBN, VBNC, VBPC, TAIL, FP, FM, NP, NM,
+SOP, SOM, SCP and SCM) is labelled on one of its trunks, so the extracted netlist keeps the names that the
+benches probe.
 
 Three rules come from the first extracted runs, and `ota_reset` at tt without mismatch shows each of them.
 A first floorplan with the NMOS cells on one side of a single channel and the PMOS cells on the other
