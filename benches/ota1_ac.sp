@@ -5,8 +5,6 @@ ota1_ac: avel_ota1 open-loop differential gain, CMFB from an ideal common-mode s
 
 .param cload  = 270f
 .param period = 160n
-.param cs_um  = 2
-.param w_sw   = 1
 
 * ---- supply and reference ----------------------------------------------------
 * The reference diode stands for the ibias pin of avel_dsm, with the 10 uA
@@ -40,20 +38,21 @@ BCMC    xdut.cmc 0 V = max(0, min({vdd}, v(xdut.vbn) + (v(outp) + v(outm)) / 2 -
 
 * ---- DC equivalent of the CS reset ------------------------------------------
 * CS is reset to VCM in PH2 and rejoined in PH1, which draws the charge of its
-* output plate times the output's distance from VCM every period. Each output
-* therefore sees one period over that capacitance to VCM. A replica of the
-* plate, one CS unit and the two switches on it held off, gives the
-* capacitance at the corner before the resistors are set. cs_um and w_sw are
-* the sizes of the cell.
+* output node times the output's distance from VCM every period. Each output
+* therefore sees one period over that capacitance to VCM. A second copy of
+* the cell, on its own supply with every switch open and its other nodes held,
+* gives the capacitance of its SOP node at the corner before the resistors are
+* set: CS, the two switches on it and, in an extracted cell, its wiring.
 
 RSCP    outp vcm 1e12
 RSCM    outm vcm 1e12
-XPLATE  plate 0 sky130_fd_pr__cap_mim_m3_1 W={cs_um} L={cs_um}
-XPLN1   vcm  0     plate 0   sky130_fd_pr__nfet_01v8_lvt W={w_sw} L=0.15
-XPLP1   vcm  vdd   plate vdd sky130_fd_pr__pfet_01v8_lvt W={w_sw} L=0.35
-XPLN2   vcm  0     plate 0   sky130_fd_pr__nfet_01v8_lvt W={w_sw} L=0.15
-XPLP2   vcm  vdd   plate vdd sky130_fd_pr__pfet_01v8_lvt W={w_sw} L=0.35
-VPLATE  plate 0 dc {vdd/2} ac 1
+VPSUP   pvdd 0 {vdd}
+VPIN    pin  0 {vdd/2}
+VPOUT   pout 0 {vdd/2}
+XPROBE  pin pin pout pout vcm vbp 0 pvdd 0 pvdd 0 pvdd pvdd 0 avel_ota1
+VPCMC   xprobe.cmc 0 {0.405*vdd}
+VPSCP   xprobe.scp 0 {0.405*vdd}
+VPLATE  xprobe.sop 0 dc {vdd/2} ac 1
 .csparam period = {period}
 
 * ---- DC feedback and load ----------------------------------------------------

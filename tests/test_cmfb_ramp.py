@@ -319,7 +319,7 @@ def test_command_runs_the_netlist_it_is_given(tmp_path, monkeypatch):
 
     assert cmfb_ramp.main(["--corners", "tt", "--out", str(tmp_path)]) == 0
     assert cmfb_ramp.main(["--corners", "tt", "--out", str(tmp_path), "--netlist", "extracted.spice"]) == 0
-    assert seen == [cmfb_ramp.CELLS, [Path("extracted.spice")]]
+    assert seen == [cmfb_ramp.CELLS, [Path("extracted.spice").resolve()]]
 
 
 def test_command_fails_on_one_corner_past_limit(tmp_path, monkeypatch, capsys):

@@ -141,12 +141,17 @@ def test_command_writes_both_cells(tmp_path):
 
 # ---- benches -----------------------------------------------------------------
 
-def test_ac_bench_replica_has_the_cell_sizes():
+def test_ac_bench_probes_a_copy_of_the_cell_with_every_switch_open():
     text = (ROOT / "benches" / "ota1_ac.sp").read_text()
-    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M))
-    s = sizes()
-    assert float(params["cs_um"]) == s.cs_um
-    assert float(params["w_sw"]) == s.w_sw
+    probe = re.search(r"^XPROBE\s+(.*)$", text, re.M)[1].split()
+    ports = dict(zip(ota.PORTS, probe[:len(ota.PORTS)]))
+    assert probe[len(ota.PORTS)] == "avel_ota1"
+    for enable, disable in (("RST", "RSTB"), ("PH1", "PH1B"), ("PH2", "PH2B")):
+        assert ports[enable] == "0" and ports[disable] == ports["VDD"], enable
+    # the copy has its own supply, so the bench's current is the DUT's alone
+    assert ports["VDD"] != "vdd"
+    assert re.search(r"^VPLATE\s+xprobe\.sop\s", text, re.M)
+    assert re.search(r"^VPSCP\s+xprobe\.scp\s", text, re.M)
 
 
 # ---- layout ------------------------------------------------------------------

@@ -206,7 +206,7 @@ def main(argv=None):
     for name in names:
         try:
             corner = kit.corner_named(arguments.limits, name)
-            result = run(corner, Path(arguments.out) / name, pdk_root, cells=[Path(arguments.netlist)])
+            result = run(corner, Path(arguments.out) / name, pdk_root, cells=[Path(arguments.netlist).resolve()])
         except (CheckError, KitError) as error:
             print(f"cmfb_ramp: {name}: {error}")
             failed.append(name)

@@ -448,9 +448,12 @@ extracted cells, and the others run on the schematics.
 | ota1_ramp    | `benches/ota1_ramp.sp` | DC gain from a slow ramp on the clocked CMFB                                      |
 
 `ota1_ac` drives CMC from an ideal common-mode sense with the CMFB's own DC gain of one, clipped to the
-rails. The DC equivalent of the CS reset is a resistor of one period over the capacitance of CS's output
-plate from each output to VCM. A replica of that plate (one CS unit and the two switches on it, held off)
-gives the capacitance at each corner before the resistors are set.
+rails. The DC equivalent of the CS reset is a resistor of one period over the capacitance of the SOP node
+from each output to VCM. A second copy of the cell, on its own supply with every switch open and its
+outputs, CMC and SCP held, gives that capacitance at each corner before the resistors are set, so an
+extracted cell brings the wiring of the node too. On the schematic the copy reads the 10.25 fF at tt that
+a replica of the CS plate and its two switches read before, and on OTA1 extracted at commit 8769365 it
+reads 19.64 fF (`signoff sim` of `ota1_ac` at tt).
 
 `ota1_step` holds OTA1 in the first integrator with eight Cs1 and eight Cf1 units a side, Cy and Cyi as
 load and 40 fF of estimated wiring. The step starts 4 ns after the f2 edge, the switches stay in f2, and
