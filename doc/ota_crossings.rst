@@ -57,10 +57,12 @@ opposite extreme.
 ==========
 
 The figures below were made on the extracted OTA1 of commit 8769365, the netlist that
-``signoff extract signoff/modulator.toml avel_ota1`` writes from its layout, by the command in section 5.
+``signoff extract signoff/modulator.toml avel_ota1`` writes from its layout, with the benches of commit
+1789e26, by the command in section 5.
 The gain is ``gain_db`` of the ``ota1_ac`` bench and the settling error is ``error_pct`` of the
 ``ota1_step`` bench, each against its row of the specification (``ota1_gain`` at least 60 dB,
-``ota1_settling`` at most 0.1 %). The output common-mode error of the AC operating point is given to show
+``ota1_settling`` at most 0.1 %). From commit 1789e26 the AC bench takes the load of the CS reset from the
+capacitance of the cell's own SOP node, wiring included, which lowers the extracted gain by about 4 dB. The output common-mode error of the AC operating point is given to show
 that the CMFB sense held the outputs at VCM. The last two columns repeat the gain and settling error of
 the schematic at commit acfeedf, before the layout, whose input pair was six fingers of 2 um a side
 instead of the eight of 1.5 um that the layout draws.
@@ -76,39 +78,41 @@ instead of the eight of 1.5 um that the layout draws.
      - Schematic gain_db (dB)
      - Schematic error_pct (%)
    * - ss_cold
-     - 66.111
+     - 62.694
      - 0.000264
      - +2.42
-     - 30.5
+     - 31.4
      - 66.200
      - 0.000153
    * - ff_hot_low
-     - 67.151
+     - 62.947
      - 0.00203
-     - -1.80
-     - 32.0
+     - -1.79
+     - 30.7
      - 67.174
      - 0.00164
    * - ss_hot_rc_low
-     - 66.823
+     - 62.502
      - 0.00185
      - +1.20
      - 28.9
      - 66.892
      - 0.00152
    * - ff_cold_rc_high
-     - 67.718
+     - 64.117
      - 0.000663
      - -4.59
-     - 31.2
+     - 30.5
      - 67.753
      - 0.0000392
 
-The extracted OTA1 meets both rows at every crossing. The least gain is 66.11 dB at ss_cold, 6.1 dB above
-the row, and the largest settling error is 0.00203 % at ff_hot_low. Nothing had to be mended. The tail
-margin is measured at ss_cold only, as section 4 describes. The CPU column holds the AC and step runs of
-each crossing, and the tail run took a further 0.54 s. All nine runs together took 123.2 CPU seconds of
-ngspice, 62 s on two workers.
+The extracted OTA1 meets both rows at every crossing. The least gain is 62.50 dB at ss_hot_rc_low, 2.5 dB
+above the row and 1.2 dB above the signed-off ss_hot corner, and the largest settling error is 0.00203 % at
+ff_hot_low. Nothing had to be mended. The tail margin is measured at ss_cold only, as section 4 describes.
+The CPU column holds the AC and step runs of each crossing, and the tail run took a further 0.79 s. All
+nine runs together took 122.2 CPU seconds of ngspice, 62 s on two workers. The schematic columns were made
+with the replica of the CS plate that the AC bench used before commit 1789e26, which reads the same load
+on a schematic.
 
 4. Tail margin
 ==============
@@ -121,7 +125,7 @@ and VSS, as found in the netlist, and the least margin is given. ngspice reports
 finger listed with its source on TAIL, so its sign is turned back before the margin is taken. The run
 fails unless every probed vds matches the TAIL node within 5 mV and the inputs sit within 1 mV of 0.81 V.
 
-The tail figures at ss_cold are listed below for the extracted netlist (commit 8769365) and the schematic
+The tail figures at ss_cold are listed below for the extracted netlist (layout of commit 8769365) and the schematic
 (commit acfeedf).
 
 .. list-table::
@@ -156,15 +160,16 @@ resistor piece of TAIL, as an extraction names them, it agrees within 1 mV. Both
 =========
 
 The extracted figures of sections 3 and 4 were printed by the command below, with the layout built and
-extracted from commit 8769365. ``--commit`` makes the command read the three benches from that commit,
-and the extracted netlist, which is not tracked, from the working tree.
+extracted from commit 8769365, whose layout code commit 1789e26 keeps. ``--commit`` makes the command read
+the three benches from that commit, and the extracted netlist, which is not tracked, from the working
+tree.
 
 .. code-block:: sh
 
    make views
    signoff extract signoff/modulator.toml avel_ota1
    python -m avel.sizing.crossings --out build/crossings --netlist build/extracted/avel_ota1.spice \
-       --commit 8769365 --workers 2
+       --commit 1789e26 --workers 2
 
 The schematic figures came from the same command with ``--netlist cells/avel_ota1.spice --commit
 acfeedf``. Each deck is composed with the kit section of its process, the resistor and capacitor files of

@@ -483,13 +483,16 @@ error and slew rate from `ota1_step`.
 | supply current (uA)                      | 62.1      | 62.2      | 61.7      |
 | output common mode, ideal sense (mV)     | -3.2      | +1.0      | -4.6      |
 
-The same rows after extraction, from the sign-off run at commit 8769365, are listed below. The unity-gain
-frequency is about 16 % lower than on the schematic, whose pair was not yet folded, and each output now
-carries 55 fF of wiring. The settling error at ss_hot grows to 0.0051 %, about 20 times below the row.
+The same rows after extraction, from the sign-off run at commit 1789e26, are listed below. The gain is
+about 4 dB lower than on the schematic, because the wiring of the SOP node nearly doubles the capacitance
+that the CS reset discharges every period (section 4.3), and 1.27 dB is left above the row at ss_hot. The
+unity-gain frequency is about 16 % lower than on the schematic, whose pair was not yet folded, and each
+output now carries 55 fF of wiring. The settling error at ss_hot grows to 0.0051 %, about 20 times below
+the row.
 
 | Figure (extracted)                       | tt        | ss_hot    | ff_cold   |
 |------------------------------------------|-----------|-----------|-----------|
-| DC gain (dB)                             | 67.47     | 64.88     | 69.74     |
+| DC gain (dB)                             | 63.42     | 61.27     | 65.40     |
 | unity-gain frequency into 270 fF (MHz)   | 85.8      | 74.2      | 101.1     |
 | settling error, 0.73 FS (%)              | 1.6e-4    | 5.1e-3    | 2.0e-5    |
 | settling error, FS/4 (%)                 | 1.6e-5    | 6.6e-7    | 1.6e-5    |
@@ -499,7 +502,7 @@ carries 55 fF of wiring. The settling error at ss_hot grows to 0.0051 %, about 2
 
 At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
 (ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
-worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with 66.11 dB
+worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with 62.50 dB
 at worst, and leave the tail 39.5 mV (OTA1 at the crossing runs, sections 3 and 4). The settling errors are far below the row, because the closed-loop
 time constant is about 4 ns against 72 ns of settling, while the slew budget sets the tail.
 
@@ -517,7 +520,17 @@ settled. The run at commit 4820fbd gave the figures below.
 | ff_cold | 69.77        | 69.05     | -0.73           |
 
 With only the ideal sense, the first-cut cells of commit 2a3ddc9 read 6.0 to 7.3 dB higher on the AC
-bench than on the ramp, because the AC bench left out the CS reset. At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
+bench than on the ramp, because the AC bench left out the CS reset. The extracted OTA1 of commit 8769365
+read 3.9 to 4.8 dB higher on the AC bench, whose replica of the CS plate had no wiring. With the copy of
+the cell that the bench now probes, `python -m avel.checks.cmfb_ramp --netlist
+build/extracted/avel_ota1.spice` at commit 1789e26 gave the figures below.
+
+| Corner  | ota1_ac (dB) | Ramp (dB) | Difference (dB) |
+|---------|--------------|-----------|-----------------|
+| tt      | 63.43        | 63.04     | -0.39           |
+| ss_hot  | 61.27        | 61.03     | -0.24           |
+| ff_cold | 65.40        | 64.90     | -0.50           |
+ At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
 run, likely because the PH1 switches inject charge onto CMC when they open and that charge over CC moves
 the outputs. This was not traced further.
 
@@ -618,18 +631,20 @@ it. OTA2 is the larger because those single-finger rows add four bands.
 
 The fault of the specification halves each side of OTA1's input pair, in the schematic and in the layout
 (`tests/faults/ota1_half_pair.patch`, entries `ota1_half_pair_gain` and `ota1_half_pair_settling`). The
-sign-off run at commit 8769365 read the figures below on the patched and unpatched extracted cells.
+sign-off run at commit 1789e26 read the figures below on the patched and unpatched extracted cells.
 
 | Figure                          | tt              | ss_hot          | ff_cold         |
 |---------------------------------|-----------------|-----------------|-----------------|
-| DC gain, unpatched (dB)         | 67.47           | 64.88           | 69.74           |
-| DC gain, patched (dB)           | 65.63           | 62.68           | 68.18           |
+| DC gain, unpatched (dB)         | 63.42           | 61.27           | 65.40           |
+| DC gain, patched (dB)           | 61.56           | 59.09           | 63.81           |
 | settling error, unpatched (%)   | 1.6e-4          | 5.1e-3          | 2.0e-5          |
 | settling error, patched (%)     | 1.9e-4          | 4.8e-3          | 1.7e-5          |
 
-The patch costs 1.6 to 2.2 dB, which the 4.9 dB of margin at ss_hot absorbs, and it leaves the settling
-error within a factor of 1.2, so neither row catches it. Both misses stay in `signoff/pending`, because the
-design is not weakened to catch a fault.
+The patch costs 1.6 to 2.2 dB, more than the 1.27 dB of margin at ss_hot, so the gain row catches it. It
+leaves the settling error within a factor of 1.2, so the settling row misses it, and that miss stays in
+`signoff/pending`, because the design is not weakened to catch a fault. With the replica of the CS plate
+that the AC bench used before commit 1789e26, the gain read 4.9 dB above the row at ss_hot and the gain
+row missed the patch too.
 
 ## 5. Tools
 
