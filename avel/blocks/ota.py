@@ -435,6 +435,7 @@ class Stack:
         self.block = block
         self.halves = halves
         self.y = 0.0
+        self.joined = set()
 
     def side_of(self, net):
         """The channels a net runs in: its half's, or both for a shared net."""
@@ -456,6 +457,8 @@ class Stack:
         leaving = {"left": [], "right": []}
         for port, net in nets.items():
             place = placed.port(port)
+            if len(self.side_of(net)) == 2:
+                self.joined.add(net)
             for side in self.side_of(net):
                 if sources and port == "S" and side in sources:
                     place = placed.moved(sources[side])
@@ -467,19 +470,24 @@ class Stack:
         self.leave(placed, leaving, cursors)
         return placed
 
-    def mirrored(self, item, left, right, claims=None, flip_right=True, clearance=compose.CLEARANCE):
+    def mirrored(self, item, left, right, claims=None, clearance=compose.CLEARANCE):
         """One cell on each side of the axis, the right one the left one's mirror image.
 
         left and right map the cell's ports to the nets of each half, and every
         port leaves towards its own half's channel.
         """
-        width = item.drawing.bbox().width()
+        return self.beside(item, left, item, right, claims, claims, clearance)
+
+    def beside(self, first_item, left, second_item, right, first_claims=None, second_claims=None,
+               clearance=compose.CLEARANCE):
+        """A cell on each side of the axis, the right one turned left to right; each leaves to its own side."""
         y = self.y
-        if not item.drawing.region("capm").is_empty():
+        if any(not item.drawing.region("capm").is_empty() for item in (first_item, second_item)):
             y = tech.snap(y + PLATE_CLEARANCE)
-        first = self.block.add(item, tech.snap(-HALF_GAP / 2 - width), y, flip=not flip_right,
-                               nets=left, claims=claims)
-        second = self.block.add(item, tech.snap(HALF_GAP / 2), y, flip=flip_right, nets=right, claims=claims)
+        width = first_item.drawing.bbox().width()
+        first = self.block.add(first_item, tech.snap(-HALF_GAP / 2 - width), y, nets=left, claims=first_claims)
+        second = self.block.add(second_item, tech.snap(HALF_GAP / 2), y, flip=True, nets=right,
+                                claims=second_claims)
         leaving = {"left": [], "right": []}
         boxes = []
         for placed, nets, side in ((first, left, "left"), (second, right, "right")):
@@ -619,6 +627,31 @@ def leavers(members, index):
     return count
 
 
+def single_bands(singles, halves):
+    """Rows of one finger two to a band, none on the far side from a net of its half."""
+    def half(nets):
+        if any(net in halves for net in nets.values()):
+            return "left"
+        if any(net in halves.values() for net in nets.values()):
+            return "right"
+        return None
+    pending = list(singles)
+    bands = []
+    while pending:
+        left = next((row for row in pending if half(row[1]) == "left"), None) or \
+            next((row for row in pending if half(row[1]) is None), None)
+        if left:
+            pending.remove(left)
+        right = next((row for row in pending if half(row[1]) == "right"), None) or \
+            next((row for row in pending if half(row[1]) is None), None)
+        if right:
+            pending.remove(right)
+        if not left and not right:
+            raise OtaError("a row of one finger has nets of both halves")
+        bands.append([row for row in (left, right) if row])
+    return bands
+
+
 def switch_reach(width, members):
     """Distance from the axis to the last riser of a row of switches, less one clearance."""
     x = HALF_GAP / 2
@@ -675,6 +708,10 @@ def layout(name, sizes, half=False):
     shared_rows = {part: rows([(part, members)]) for part, members in
                    (("mdc", ["MDC"]), ("sink", ["MKP", "MKM"]), ("vbn", ["MT", "MDN", "MSC"]),
                     ("vbp", ["MSP", "MSM", "MRN", "MRC"]), ("mdp", ["MDP"]))}
+    singles = [built for part in shared_rows for built in shared_rows[part] if built[0].nf == 1]
+    for part in shared_rows:
+        shared_rows[part] = [built for built in shared_rows[part] if built[0].nf > 1]
+
     cascodes = {}
     swapped = {**HALVES, **{right: left for left, right in HALVES.items()}}
     for part, right, left in (("ncas", "MNP", "MNM"), ("pcas", "MCP", "MCM")):
@@ -709,12 +746,13 @@ def layout(name, sizes, half=False):
                  n_switch.l, 1, p_switch.w, p_switch.l, 1, drawing=Drawing(cell_name("switch"), lay), labels=False)
 
     # ---- channels --------------------------------------------------------------
+    # SOP and SCP leave nearest the trunks of their own beside CS, SOP the nearer
     switch_rows = [
         ([("INP", "OUTM", "RST", "RSTB")], [("INM", "OUTP", "RST", "RSTB")]),
-        ([("OUTM", "SOM", "PH1", "PH1B"), ("CMC", "SCM", "PH1", "PH1B"),
-          ("VCM", "SOM", "PH2", "PH2B"), ("VBN", "SCM", "PH2", "PH2B")],
-         [("OUTP", "SOP", "PH1", "PH1B"), ("CMC", "SCP", "PH1", "PH1B"),
-          ("VCM", "SOP", "PH2", "PH2B"), ("VBN", "SCP", "PH2", "PH2B")]),
+        ([("CMC", "SCM", "PH1", "PH1B"), ("OUTM", "SOM", "PH1", "PH1B"),
+          ("VBN", "SCM", "PH2", "PH2B"), ("VCM", "SOM", "PH2", "PH2B")],
+         [("CMC", "SCP", "PH1", "PH1B"), ("OUTP", "SOP", "PH1", "PH1B"),
+          ("VBN", "SCP", "PH2", "PH2B"), ("VCM", "SOP", "PH2", "PH2B")]),
     ]
     gate_width = gate.drawing.bbox().width()
     cs_plates = (plates["cs"], {"T": "SOM", "C": "SCM"}, {"T": "SOP", "C": "SCP"})
@@ -722,6 +760,7 @@ def layout(name, sizes, half=False):
                 + plates["cs"].drawing.bbox().width())
     widest = max([2 * switch_reach(gate_width, right) for _, right in switch_rows] + [2 * cs_reach] +
                  [cell.drawing.bbox().width() for built in shared_rows.values() for cell, _ in built] +
+                 [2 * cell.drawing.bbox().width() + HALF_GAP for cell, _ in singles] +
                  [input_pair.drawing.bbox().width()] +
                  [2 * cell.drawing.bbox().width() + HALF_GAP for cell, _, _ in cascodes.values()])
     inner = tech.snap(widest / 2 + riser_room(6) + CHANNEL_GAP)
@@ -731,8 +770,13 @@ def layout(name, sizes, half=False):
 
     # ---- bands, bottom up ---------------------------------------------------------
     stack = Stack(block, HALVES)
-    for cell, nets in shared_rows["mdc"]:
-        stack.centred(cell, nets, claims={"B": nets["B"]})
+    for band in single_bands(singles, HALVES):
+        if len(band) == 1:
+            (cell, nets), = band
+            stack.centred(cell, nets, claims={"B": nets["B"]})
+        else:
+            (first, left), (second, right) = band
+            stack.beside(first, left, second, right, {"B": left["B"]}, {"B": right["B"]})
     cell, left, right = cascodes["ncas"]
     stack.mirrored(cell, left, right, claims={"B": "VSS"})
     for part in ("sink", "vbn"):
@@ -746,13 +790,14 @@ def layout(name, sizes, half=False):
     stack.mirrored(plates["cc"], {"T": "OUTM", "C": "CMC"}, {"T": "OUTP", "C": "CMC"}, clearance=PLATE_CLEARANCE)
     cell, left, right = cascodes["pcas"]
     stack.mirrored(cell, left, right, claims={"B": "VDD"})
-    for part in ("vbp", "mdp"):
+    for part in ("vbp",):
         for cell, nets in shared_rows[part]:
             stack.centred(cell, nets, claims={"B": nets["B"]})
 
-    # nets that only the mirrored halves use cross over the top
-    for net in ("VCM", "RST", "RSTB", "PH2", "PH2B", "PH1", "PH1B"):
-        block.bridge(net, stack.y)
+    # shared nets that no cell across the axis joins cross over the top
+    for net in TRUNK_ORDER:
+        if net not in HALVES and net not in stack.joined:
+            block.bridge(net, stack.y)
 
     block.draw_trunks(PORTS)
     return block
