@@ -64,6 +64,9 @@ CLM     outm 0 {cload}
 * inputs must follow the ramp sources, or the 1 GH paths are not open.
 
 .csparam stop = {stop}
+* Gear integration, because the trapezoidal rule lost its timestep near VBP
+* at ss_hot on the extracted OTA1 of commit 48b5589.
+.option method=gear
 .control
 save v(outp) v(outm) v(inp) v(inm) v(rampp) v(rampm) v(vcm)
 tran 10n $&stop
