@@ -30,7 +30,7 @@ The findings and their state are listed below.
      - Covered by ``tests/test_ota1_step.py``. An ideal 60 dB OTA reads 8.3e-6 % on ``ota1_step``, and a
        one-pole OTA agrees within 10 % with the response of the same network from an AC run, which a copy
        that steps at the f2 edge fails (run at commit 40db8b2). On the extracted OTA1 the sign-off run at
-       commit 1789e26 reads 1.6e-4, 5.1e-3 and 2.0e-5 % at tt, ss_hot and ff_cold.
+       commit 48b5589 reads 4.0e-4, 6.6e-3 and 1.7e-4 % at tt, ss_hot and ff_cold.
    * - R2
      - critical
      - The ngspice loop took 6.7 CPU minutes per OSR 32 run, and 43 runs came to about 290 CPU minutes.
@@ -58,9 +58,9 @@ The findings and their state are listed below.
        CS, so the AC bench now holds that load and CS is a 2 um unit (README section 4.5). On the
        extracted OTA1 the ramp read the AC bench 3.9 to 4.8 dB high, because its replica of the CS plate
        had no wiring, so the bench now takes the load from a copy of the cell. ``python -m
-       avel.checks.cmfb_ramp --netlist build/extracted/avel_ota1.spice`` at commit 1789e26 then agrees
-       within 0.50 dB at every corner, and the sign-off run at that commit holds the output common mode of
-       ``ota1_ac`` within 4.6 mV of VDD/2.
+       avel.checks.cmfb_ramp --netlist build/extracted/avel_ota1.spice`` at commit 8b50956 then agrees
+       within 0.44 dB at every corner, and the sign-off run at commit 48b5589 holds the output common
+       mode of ``ota1_ac`` within 4.6 mV of VDD/2.
    * - R5
      - major
      - Cx kept X(0) through reset, so Y1 and Y2 peaked at 0.50 FS and SINAD at OSR 32 fell to 51.8 dB at
@@ -79,8 +79,8 @@ The findings and their state are listed below.
      - Covered on the schematic. ``ota1_step`` at ss_hot read 0.0025 % for 0.73 FS and 7.9e-6 % for
        FS/4 in the sign-off run at commit 4820fbd. At the 3.5 um unit the hand budget needs 86.2 uS and
        a tail of 25.3 uA (``python -m avel.sizing.hand``), and OTA1 has 219 uS and 30 uA at ss_hot. On the
-       extracted OTA1 the sign-off run at commit 1789e26 reads 0.0051 % for 0.73 FS and 6.6e-7 % for FS/4
-       at ss_hot, and the crossing runs read at most 0.0020 % (OTA1 at the crossing runs, section 3).
+       extracted OTA1 the sign-off run at commit 48b5589 reads 0.0066 % for 0.73 FS and 9.4e-5 % for FS/4
+       at ss_hot, and the crossing runs read at most 0.0028 % (OTA1 at the crossing runs, section 3).
    * - R7
      - major
      - Every MIM unit reads the same value under any seed, and the reset residual ran without OTA
@@ -116,9 +116,9 @@ The findings and their state are listed below.
        figures.
      - Covered by the fault entries ``ota1_half_pair_gain`` and ``ota1_half_pair_settling`` of
        ``signoff/modulator.toml``, whose patch halves the pair in the schematic and the layout. The
-       sign-off run at commit 1789e26 measures both on the extracted cells. The gain falls from 61.27 to
-       59.09 dB at ss_hot, so the gain row catches the patch, and the settling error at ss_hot moves from
-       5.1e-3 to 4.8e-3 %, so the settling row misses it, which ``signoff/pending`` lists (README section
+       sign-off run at commit 48b5589 measures both on the extracted cells. The gain falls from 61.25 to
+       59.07 dB at ss_hot, so the gain row catches the patch, and the settling error at ss_hot moves from
+       6.6e-3 to 6.5e-3 %, so the settling row misses it, which ``signoff/pending`` lists (README section
        4.9).
    * - R11
      - major

@@ -56,9 +56,8 @@ opposite extreme.
 3. Results
 ==========
 
-The figures below were made on the extracted OTA1 of commit 8769365, the netlist that
-``signoff extract signoff/modulator.toml avel_ota1`` writes from its layout, with the benches of commit
-1789e26, by the command in section 5.
+The figures below were made on the extracted OTA1 of commit 48b5589, the netlist that
+``signoff extract signoff/modulator.toml avel_ota1`` writes from its layout, by the command in section 5.
 The gain is ``gain_db`` of the ``ota1_ac`` bench and the settling error is ``error_pct`` of the
 ``ota1_step`` bench, each against its row of the specification (``ota1_gain`` at least 60 dB,
 ``ota1_settling`` at most 0.1 %). From commit 1789e26 the AC bench takes the load of the CS reset from the
@@ -78,39 +77,39 @@ instead of the eight of 1.5 um that the layout draws.
      - Schematic gain_db (dB)
      - Schematic error_pct (%)
    * - ss_cold
-     - 62.694
-     - 0.000264
+     - 62.678
+     - 0.000477
      - +2.42
-     - 31.4
+     - 29.4
      - 66.200
      - 0.000153
    * - ff_hot_low
-     - 62.947
-     - 0.00203
+     - 62.928
+     - 0.00278
      - -1.79
-     - 30.7
+     - 29.1
      - 67.174
      - 0.00164
    * - ss_hot_rc_low
-     - 62.502
-     - 0.00185
+     - 62.483
+     - 0.00274
      - +1.20
-     - 28.9
+     - 28.1
      - 66.892
      - 0.00152
    * - ff_cold_rc_high
-     - 64.117
-     - 0.000663
+     - 64.100
+     - 0.000492
      - -4.59
-     - 30.5
+     - 28.4
      - 67.753
      - 0.0000392
 
-The extracted OTA1 meets both rows at every crossing. The least gain is 62.50 dB at ss_hot_rc_low, 2.5 dB
-above the row and 1.2 dB above the signed-off ss_hot corner, and the largest settling error is 0.00203 % at
+The extracted OTA1 meets both rows at every crossing. The least gain is 62.48 dB at ss_hot_rc_low, 2.5 dB
+above the row and 1.2 dB above the signed-off ss_hot corner, and the largest settling error is 0.00278 % at
 ff_hot_low. Nothing had to be mended. The tail margin is measured at ss_cold only, as section 4 describes.
-The CPU column holds the AC and step runs of each crossing, and the tail run took a further 0.79 s. All
-nine runs together took 122.2 CPU seconds of ngspice, 62 s on two workers. The schematic columns were made
+The CPU column holds the AC and step runs of each crossing, and the tail run took a further 0.56 s. All
+nine runs together took 115.4 CPU seconds of ngspice, about 60 s on two workers. The schematic columns were made
 with the replica of the CS plate that the AC bench used before commit 1789e26, which reads the same load
 on a schematic.
 
@@ -125,7 +124,7 @@ and VSS, as found in the netlist, and the least margin is given. ngspice reports
 finger listed with its source on TAIL, so its sign is turned back before the margin is taken. The run
 fails unless every probed vds matches the TAIL node within 5 mV and the inputs sit within 1 mV of 0.81 V.
 
-The tail figures at ss_cold are listed below for the extracted netlist (layout of commit 8769365) and the schematic
+The tail figures at ss_cold are listed below for the extracted netlist (commit 48b5589) and the schematic
 (commit acfeedf).
 
 .. list-table::
@@ -135,7 +134,7 @@ The tail figures at ss_cold are listed below for the extracted netlist (layout o
      - Extracted
      - Schematic
    * - Least margin
-     - 0.0395 V (x110)
+     - 0.0395 V (x11)
      - 0.0430 V (XMT1)
    * - vds
      - 0.1670 V
@@ -160,16 +159,15 @@ resistor piece of TAIL, as an extraction names them, it agrees within 1 mV. Both
 =========
 
 The extracted figures of sections 3 and 4 were printed by the command below, with the layout built and
-extracted from commit 8769365, whose layout code commit 1789e26 keeps. ``--commit`` makes the command read
-the three benches from that commit, and the extracted netlist, which is not tracked, from the working
-tree.
+extracted from commit 48b5589. ``--commit`` makes the command read the three benches from that commit,
+and the extracted netlist, which is not tracked, from the working tree.
 
 .. code-block:: sh
 
    make views
    signoff extract signoff/modulator.toml avel_ota1
    python -m avel.sizing.crossings --out build/crossings --netlist build/extracted/avel_ota1.spice \
-       --commit 1789e26 --workers 2
+       --commit 48b5589 --workers 2
 
 The schematic figures came from the same command with ``--netlist cells/avel_ota1.spice --commit
 acfeedf``. Each deck is composed with the kit section of its process, the resistor and capacitor files of

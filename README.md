@@ -452,8 +452,8 @@ rails. The DC equivalent of the CS reset is a resistor of one period over the ca
 from each output to VCM. A second copy of the cell, on its own supply with every switch open and its
 outputs, CMC and SCP held, gives that capacitance at each corner before the resistors are set, so an
 extracted cell brings the wiring of the node too. On the schematic the copy reads the 10.25 fF at tt that
-a replica of the CS plate and its two switches read before, and on OTA1 extracted at commit 8769365 it
-reads 19.64 fF (`signoff sim` of `ota1_ac` at tt).
+a replica of the CS plate and its two switches read before, and on the extracted OTA1 it reads 19.70 fF
+in the sign-off run at commit 48b5589.
 
 `ota1_step` holds OTA1 in the first integrator with eight Cs1 and eight Cf1 units a side, Cy and Cyi as
 load and 40 fF of estimated wiring. The step starts 4 ns after the f2 edge, the switches stay in f2, and
@@ -483,28 +483,29 @@ error and slew rate from `ota1_step`.
 | supply current (uA)                      | 62.1      | 62.2      | 61.7      |
 | output common mode, ideal sense (mV)     | -3.2      | +1.0      | -4.6      |
 
-The same rows after extraction, from the sign-off run at commit 1789e26, are listed below. The gain is
+The same rows after extraction, from the sign-off run at commit 48b5589, are listed below. The gain is
 about 4 dB lower than on the schematic, because the wiring of the SOP node nearly doubles the capacitance
-that the CS reset discharges every period (section 4.3), and 1.27 dB is left above the row at ss_hot. The
+that the CS reset discharges every period (section 4.3), and 1.25 dB is left above the row at ss_hot. The
 unity-gain frequency is about 16 % lower than on the schematic, whose pair was not yet folded, and each
-output now carries 55 fF of wiring. The settling error at ss_hot grows to 0.0051 %, about 20 times below
+output now carries 56 fF of wiring. The settling error at ss_hot grows to 0.0066 %, about 15 times below
 the row.
 
 | Figure (extracted)                       | tt        | ss_hot    | ff_cold   |
 |------------------------------------------|-----------|-----------|-----------|
-| DC gain (dB)                             | 63.42     | 61.27     | 65.40     |
-| unity-gain frequency into 270 fF (MHz)   | 85.8      | 74.2      | 101.1     |
-| settling error, 0.73 FS (%)              | 1.6e-4    | 5.1e-3    | 2.0e-5    |
-| settling error, FS/4 (%)                 | 1.6e-5    | 6.6e-7    | 1.6e-5    |
-| slew rate, differential (V/us)           | 64.4      | 57.1      | 73.4      |
+| DC gain (dB)                             | 63.41     | 61.25     | 65.38     |
+| unity-gain frequency into 270 fF (MHz)   | 85.6      | 74.1      | 100.8     |
+| settling error, 0.73 FS (%)              | 4.0e-4    | 6.6e-3    | 1.7e-4    |
+| settling error, FS/4 (%)                 | 5.5e-5    | 9.4e-5    | 3.5e-5    |
+| slew rate, differential (V/us)           | 64.5      | 57.1      | 73.9      |
 | supply current (uA)                      | 62.1      | 62.2      | 61.7      |
 | output common mode, ideal sense (mV)     | -3.1      | +1.2      | -4.6      |
 
 At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
 (ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
-worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with 62.50 dB
-at worst, and leave the tail 39.5 mV (OTA1 at the crossing runs, sections 3 and 4). The settling errors are far below the row, because the closed-loop
-time constant is about 4 ns against 72 ns of settling, while the slew budget sets the tail.
+worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with
+62.48 dB at worst, and leave the tail 39.5 mV (OTA1 at the crossing runs, sections 3 and 4). The settling
+errors are far below the row, because the closed-loop time constant is about 4 ns against 72 ns of
+settling, while the slew budget sets the tail.
 
 ### 4.5 CMFB against a clocked ramp
 
@@ -520,19 +521,23 @@ settled. The run at commit 4820fbd gave the figures below.
 | ff_cold | 69.77        | 69.05     | -0.73           |
 
 With only the ideal sense, the first-cut cells of commit 2a3ddc9 read 6.0 to 7.3 dB higher on the AC
-bench than on the ramp, because the AC bench left out the CS reset. The extracted OTA1 of commit 8769365
+bench than on the ramp, because the AC bench left out the CS reset. At the end of PH2 the clocked CMFB
+holds the output common mode 10 to 49 mV above VCM in the run at commit 4820fbd, likely because the PH1
+switches inject charge onto CMC when they open and that charge over CC moves the outputs. This was not
+traced further.
+
+The extracted OTA1 of commit 8769365
 read 3.9 to 4.8 dB higher on the AC bench, whose replica of the CS plate had no wiring. With the copy of
 the cell that the bench now probes, `python -m avel.checks.cmfb_ramp --netlist
-build/extracted/avel_ota1.spice` at commit 1789e26 gave the figures below.
+build/extracted/avel_ota1.spice` at commit 8b50956, on the layout of commit 48b5589, gave the figures
+below. The ramp integrates with Gear from that commit, because the trapezoidal rule lost its timestep at
+ss_hot on this layout, and at tt the two methods read within 0.01 dB.
 
 | Corner  | ota1_ac (dB) | Ramp (dB) | Difference (dB) |
 |---------|--------------|-----------|-----------------|
-| tt      | 63.43        | 63.04     | -0.39           |
-| ss_hot  | 61.27        | 61.03     | -0.24           |
-| ff_cold | 65.40        | 64.90     | -0.50           |
- At the end of PH2 the clocked CMFB holds the output common mode 10 to 49 mV above VCM in the same
-run, likely because the PH1 switches inject charge onto CMC when they open and that charge over CC moves
-the outputs. This was not traced further.
+| tt      | 63.41        | 63.04     | -0.36           |
+| ss_hot  | 61.25        | 61.04     | -0.21           |
+| ff_cold | 65.38        | 64.94     | -0.44           |
 
 ### 4.6 Noise
 
@@ -568,18 +573,19 @@ commit 4820fbd read below 1e-8 mV at every corner. The 40 samples of the stretch
 at tt, from the sign-off run at commit 4820fbd, gave 0.67 to 24.86 mV (mean 7.46 mV, sigma 5.14 mV), and 5 of 40 meet 2 mV. The residual
 is the offsets of the two OTAs, since reset stores neither, and a behavioural check in
 `tests/test_ota_reset.py` gives Y2 = 1.9 Vos2 + 0.5 Vos1. Meeting the row needs offset storage in reset
-or chopping, which the plan does not have. On the extracted cells, the sign-off run at commit 8769365
-read 1.83 to 20.17 mV (mean 7.00 mV, sigma 4.70 mV), 2 of 40 within 2 mV, and `signoff sim` of the bench
-without mismatch read 0.006 mV for OTA1 and 0.08 mV for OTA2.
+or chopping, which the plan does not have. On the extracted cells, the sign-off run at commit 48b5589
+read 0.66 to 17.08 mV (mean 6.34 mV, sigma 3.95 mV), 7 of 40 within 2 mV, and `signoff sim` of the bench
+without mismatch on the same layout read 0.008 mV for OTA1 and 0.10 mV for OTA2.
 
 ### 4.8 Layout
 
 Both OTAs are drawn by `python -m avel.build` from the same netlist that writes their schematics, so the
 devices of the layout and of `cells/` come from one list. The layout is mirrored about a vertical axis.
-The cells that hold both sides of the circuit (the input pair in its p+ ring, the interdigitated rows of
-the tail, sinks and PMOS sources, and the two bias diodes) sit across the axis, and the cells of one side
-(the NMOS and PMOS cascodes, CC and CS, and the CMFB and reset gates) sit left and right of it, the right
-one the mirror image of the left one. Every part is a primitive (`fet`, `pair`, `tgate`, `capunits`), and
+The cells that hold both sides of the circuit (the input pair in its p+ ring and the interdigitated rows
+of the tail, sinks and PMOS sources) sit across the axis, and the cells of one side (the NMOS and PMOS
+cascodes, CC and CS, and the CMFB and reset gates) sit left and right of it, the right one the mirror
+image of the left one. The rows of one finger, the two bias diodes and in OTA2 the odd fingers of some
+devices, sit two to a band, one on each side of the axis. Every part is a primitive (`fet`, `pair`, `tgate`, `capunits`), and
 `avel/blocks/compose.py` places them by their outlines and joins them by their named ports. A port leaves
 on its own metal to a met2 riser beside its cell, the riser climbs to a met3 lane above the cell, and the
 lane runs to the met4 trunk of its net in the channel at the outer edge of its side. The nets of the left
@@ -588,60 +594,61 @@ every shared net in both. Every port and every inner net (CMC, VBN, VBNC, VBPC, 
 SOP, SOM, SCP and SCM) is labelled on one of its trunks, so the extracted netlist keeps the names that the
 benches probe.
 
-Three rules come from the first extracted runs, and `ota_reset` at tt without mismatch shows each of them.
-A first floorplan with the NMOS cells on one side of a single channel and the PMOS cells on the other
-left the two halves unlike. It gave INP 4.0 fF to PH1B where INM had 0.1 fF, and a residual of 55.4 mV
-with OTA1's outputs 130 mV below VCM. The mirrored halves took the residual to 0.006 mV for OTA1 and
-0.29 mV for OTA2. In that layout the switched nodes SOP, SOM, SCP and SCM still ran to the channels and
-carried 20 fF each, about twice the 10.2 fF of CS at tt, and the clocked CMFB held the outputs 251 mV
-(OTA1) and 346 mV (OTA2) below VCM. Short trunks of their own, between the CMFB gates and CS at the end of
-each gate row, took the nodes to 9.7 fF and OTA1's outputs to 205 mV below VCM. The larger cause was the
-clocks, with 1.98 fF from PH1 onto SCP, and the same netlist with every capacitor to a clock taken out
-read 45 mV. The lanes above the gates are therefore stacked with the switched nodes lowest, the gate
-inputs next and the clocks and rails highest, one lane apart, and a free riser place separates each Z
-riser from the clock risers beside it. That takes both OTAs' outputs to 45 mV below VCM, against 35 mV on
-the schematic, and the residual to 0.006 mV and 0.08 mV. The figures of the final layout are in the
-table below, from the wiring report
-(`python -m avel.checks.wiring build/extracted/avel_ota1.spice INP INM OUTP OUTM CMC SOP SCP`) on the
-netlists that `signoff extract` writes at commit 8769365.
+Three rules come from trial layouts that were not committed, each extracted and run through `ota_reset`
+at tt without mismatch by `signoff sim`. A first floorplan with the NMOS cells on one side of a single
+channel and the PMOS cells on the other left the two halves unlike. It gave INP 4.0 fF to PH1B where INM
+had 0.1 fF, and a residual of 55.4 mV with OTA1's outputs 130 mV below VCM. The mirrored halves took the
+residual to 0.006 mV for OTA1 and 0.29 mV for OTA2. In that layout the switched nodes SOP, SOM, SCP and
+SCM still ran to the channels and carried 20 fF each, about twice the 10.2 fF of CS at tt, and the
+clocked CMFB held the outputs 251 mV (OTA1) and 346 mV (OTA2) below VCM. Short trunks of their own,
+between the CMFB gates and CS at the end of each gate row, took the nodes to 9.7 fF and OTA1's outputs to
+205 mV below VCM. The larger cause was the clocks, with 1.98 fF from PH1 onto SCP, and the same netlist
+with every capacitor to a clock taken out read 45 mV. The lanes above the gates are therefore stacked with
+the switched nodes lowest, the gate inputs next and the clocks and rails highest, one lane apart, and a
+free riser place separates each Z riser from the clock risers beside it. On the committed layout of
+commit 48b5589 the same run holds both OTAs' outputs 42 mV below VCM, against 35 mV (OTA1) and 32 mV
+(OTA2) on the schematic, with residuals of 0.008 mV and 0.10 mV. The wiring of its nets is listed below,
+from the wiring report (`python -m avel.checks.wiring build/extracted/avel_ota1.spice INP INM OUTP OUTM
+CMC SOP SCP`) on the netlists that `signoff extract` writes at that commit.
 
 | Net            | OTA1 (fF) | OTA2 (fF) |
 |----------------|-----------|-----------|
 | INP, INM       | 23.8      | 19.7      |
-| OUTP, OUTM     | 55.5      | 51.1      |
-| CMC            | 80.0      | 72.6      |
-| SOP, SOM       | 8.2       | 7.3       |
-| SCP, SCM       | 8.3       | 7.4       |
+| OUTP, OUTM     | 56.4, 56.6 | 50.8, 50.8 |
+| CMC            | 73.9      | 67.2      |
+| SOP, SOM       | 8.3       | 7.4       |
+| SCP, SCM       | 8.4       | 7.5       |
 
 The sum counts every capacitor on the net, couplings in full. An AC run of the same capacitors with 1 A
-at 1 MHz into INP and every other node at ground reads 23.816 fF, as the sum does, and
-`tests/test_wiring.py` repeats that comparison on a small case.
+at 1 MHz into INP and every other node at ground reads 23.817 fF, as the sum does, and
+`tests/test_wiring.py` repeats that comparison on a small case. OTA1's OUTM carries 0.2 fF more than OUTP.
+The bands of rows of one finger are the only ones that are not mirrored.
 
 Two sizes differ from the study's. The pair primitive places units of two fingers ABBA over BAAB, so a
 side takes a multiple of four fingers, and the study's six fingers of 2 um are drawn as eight of 1.5 um
 at the same width and length (four of 1.5 um in OTA2). OTA2's CS would be 1.415 um at half the area,
 below the 1.74 um that `capunits` needs for its top-plate track, so it is 1.74 um. A row holds one
 device with an odd finger count at its right end, so the odd fingers of OTA2's MSM, MRN, MRC and MSC take
-rows of their own. The cells are large, 12,140 um2 for OTA1 and 14,268 um2 for OTA2 in the sign-off run at commit
-8769365, against about 2,500 um2 for both in the plan. Most of it is routing: every net runs to a channel
-outside the widest band, the gate rows with CS set that width, and each cell has a band of lanes above
-it. OTA2 is the larger because those single-finger rows add four bands.
+rows of their own. The cells are large, 11,589 um2 for OTA1 and
+12,624 um2 for OTA2 in the sign-off run at commit 48b5589, against about 2,500 um2 for both in the plan.
+Most of it is routing: every net runs to a channel outside the widest band, and each cell has a band of
+lanes above it.
 
 ### 4.9 Half-width pair
 
 The fault of the specification halves each side of OTA1's input pair, in the schematic and in the layout
 (`tests/faults/ota1_half_pair.patch`, entries `ota1_half_pair_gain` and `ota1_half_pair_settling`). The
-sign-off run at commit 1789e26 read the figures below on the patched and unpatched extracted cells.
+sign-off run at commit 48b5589 read the figures below on the patched and unpatched extracted cells.
 
 | Figure                          | tt              | ss_hot          | ff_cold         |
 |---------------------------------|-----------------|-----------------|-----------------|
-| DC gain, unpatched (dB)         | 63.42           | 61.27           | 65.40           |
-| DC gain, patched (dB)           | 61.56           | 59.09           | 63.81           |
-| settling error, unpatched (%)   | 1.6e-4          | 5.1e-3          | 2.0e-5          |
-| settling error, patched (%)     | 1.9e-4          | 4.8e-3          | 1.7e-5          |
+| DC gain, unpatched (dB)         | 63.41           | 61.25           | 65.38           |
+| DC gain, patched (dB)           | 61.54           | 59.07           | 63.79           |
+| settling error, unpatched (%)   | 4.0e-4          | 6.6e-3          | 1.7e-4          |
+| settling error, patched (%)     | 4.9e-4          | 6.5e-3          | 1.7e-4          |
 
-The patch costs 1.6 to 2.2 dB, more than the 1.27 dB of margin at ss_hot, so the gain row catches it. It
-leaves the settling error within a factor of 1.2, so the settling row misses it, and that miss stays in
+The patch costs 1.6 to 2.2 dB, more than the 1.25 dB of margin at ss_hot, so the gain row catches it. It
+leaves the settling error within a factor of 1.25, so the settling row misses it, and that miss stays in
 `signoff/pending`, because the design is not weakened to catch a fault. With the replica of the CS plate
 that the AC bench used before commit 1789e26, the gain read 4.9 dB above the row at ss_hot and the gain
 row missed the patch too.
