@@ -167,3 +167,12 @@ def test_an_unknown_port_fails():
     placed = block.add(part, 0.0, 0.0)
     with pytest.raises(ComposeError, match="has no port Q"):
         placed.port("Q")
+
+
+def test_a_local_trunk_takes_its_lanes_and_refuses_a_second():
+    block = Block("tiny")
+    block.local_trunk("right", "A", 6.0)
+    lane = block.escape("A", bar("met1", 0, 0, 4, 0.26), 5.0, 1.0, "right")
+    assert block.reach[("right", "A")][0] < lane
+    with pytest.raises(ComposeError, match="two trunks"):
+        block.local_trunk("right", "A", 7.0)

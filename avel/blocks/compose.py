@@ -21,6 +21,7 @@ R = tech.RULES
 RISER       = 0.3                 # met2, wide enough for via2's enclosure
 RISER_PITCH = 0.8
 CLEARANCE   = 0.7                 # cell edge to its first riser centre
+RISER_GAP   = 0.3                 # end to end on one riser place, past the met2 spacing
 LANE        = 0.4                 # met3
 LANE_PITCH  = 0.8
 LANE_SPACE  = 0.5                 # end to end on one slot
@@ -129,6 +130,12 @@ class Block:
             self.trunks[(side, net)] = tech.snap(start + index * step)
         return tech.snap(start + (len(nets) - 1) * step + (TRUNK / 2 if side == "right" else -TRUNK / 2))
 
+    def local_trunk(self, side, net, x):
+        """A trunk of its own for a net that stays beside the cells it joins."""
+        if (side, net) in self.trunks:
+            raise ComposeError(f"net {net} has two trunks in the {side} channel")
+        self.trunks[(side, net)] = tech.snap(x)
+
     def draw_trunks(self, ports):
         """met4 trunks over the reach of their lanes, each net labelled once."""
         named = set()
@@ -231,7 +238,8 @@ class Block:
 
     def claim_riser(self, net, x, y0, y1):
         for other, other_x, low, high in self.risers:
-            if other != net and abs(other_x - x) < RISER_PITCH - 1e-9 and low < y1 + 0.3 and y0 < high + 0.3:
+            if other != net and abs(other_x - x) < RISER_PITCH - 1e-9 and low < y1 + RISER_GAP \
+                    and y0 < high + RISER_GAP:
                 raise ComposeError(f"riser of {net} at x = {x} um runs beside the riser of {other}")
         self.risers.append((net, x, y0, y1))
 

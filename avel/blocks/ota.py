@@ -558,7 +558,7 @@ class Stack:
                 local = [net for net in nets.values() if net in self.halves or net in self.halves.values()]
                 trunk = x - compose.CLEARANCE
                 for net in local:
-                    self.block.trunks[(side, net)] = tech.snap(direction * trunk)
+                    self.block.local_trunk(side, net, direction * trunk)
                     trunk += compose.RISER_PITCH
                 start = trunk + len(nets) * compose.RISER_PITCH + PLATE_CLEARANCE - compose.RISER_PITCH
                 plate_width = cell.drawing.bbox().width()
