@@ -253,3 +253,14 @@ def test_the_halves_mirror_each_other(ota1_block):
         assert trunks[("left", left)] == pytest.approx(-trunks[("right", right)])
         assert ota1_block.reach[("left", left)] == pytest.approx(ota1_block.reach[("right", right)])
     assert ("right", "INP") not in trunks and ("left", "INM") not in trunks
+
+
+def test_rows_of_one_finger_pair_up_on_their_own_side():
+    left_row = ("cell_left", {"D": "FM", "G": "VBP"})
+    right_row = ("cell_right", {"D": "FP", "G": "VBP"})
+    shared = [("cell_a", {"D": "VBN"}), ("cell_b", {"D": "VBNC"})]
+    for rows in ([right_row, left_row], [left_row, right_row]):
+        assert ota.single_bands(rows, ota.HALVES) == [[left_row, right_row]]
+    assert ota.single_bands(shared + [right_row], ota.HALVES) == [[shared[0], right_row], [shared[1]]]
+    with pytest.raises(ota.OtaError, match="both halves"):
+        ota.single_bands([("cell", {"D": "FM", "G": "FP"})], ota.HALVES)

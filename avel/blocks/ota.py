@@ -630,11 +630,11 @@ def leavers(members, index):
 def single_bands(singles, halves):
     """Rows of one finger two to a band, none on the far side from a net of its half."""
     def half(nets):
-        if any(net in halves for net in nets.values()):
-            return "left"
-        if any(net in halves.values() for net in nets.values()):
-            return "right"
-        return None
+        sides = {"left" for net in nets.values() if net in halves} | \
+            {"right" for net in nets.values() if net in halves.values()}
+        if len(sides) > 1:
+            raise OtaError(f"a row of one finger has nets of both halves: {', '.join(sorted(nets.values()))}")
+        return sides.pop() if sides else None
     pending = list(singles)
     bands = []
     while pending:
@@ -646,8 +646,6 @@ def single_bands(singles, halves):
             next((row for row in pending if half(row[1]) is None), None)
         if right:
             pending.remove(right)
-        if not left and not right:
-            raise OtaError("a row of one finger has nets of both halves")
         bands.append([row for row in (left, right) if row])
     return bands
 
