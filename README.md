@@ -729,7 +729,7 @@ The repository is laid out as follows.
 | `avel/sizing/`      | reader of the committed sizes, hand equations, Optuna studies, crossings     |
 | `cells/`            | SPICE netlist of every cell (the schematics)                                 |
 | `benches/`          | ngspice decks and bench commands                                             |
-| `va/`               | Verilog-A models                                                             |
+| `va/`               | Verilog-A models (not made yet: pending row `brief:view:verilog_a`)          |
 | `lef/`, `symbols/`  | committed LEF and xschem symbols, generated and compared on rebuild          |
 | `sizing/`           | committed sizes from the Optuna studies, with their generator                |
 | `signoff/`          | configurations, locked limits, pending list                                  |
