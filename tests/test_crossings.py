@@ -291,6 +291,7 @@ def test_no_tail_device_fails(line):
     (".subckt avel_ota2 INP INM\n.ends avel_ota2\n", "no .subckt avel_ota1"),
     (f"{SUBCKT}\nX0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8\n", "has no .ends"),
     (f"{SUBCKT}\n.ends\n{SUBCKT}\n.ends\n", "2 times"),
+    (f"+ INP INM\n{SUBCKT}\n.ends\n", "continuation line"),
 ])
 def test_broken_netlist_fails(text, message):
     with pytest.raises(crossings.CrossingError, match=message):

@@ -46,6 +46,12 @@ def test_continuation_lines_hold_ports_and_parameters_are_left_out():
     assert ports == ["INP", "INN", "OUTP", "OUTN", "VDD"]
 
 
+def test_inline_comments_are_dropped(tmp_path):
+    path = tmp_path / "commented.spice"
+    path.write_text(".subckt avel_case_comment A B ; the two ends\n+ C $ and a third\n.ends\n")
+    assert read_ports(path, "avel_case_comment") == ["A", "B", "C"]
+
+
 def test_params_keyword_ends_the_ports():
     assert read_ports(CASES / "continued.spice", "avel_case_params") == ["A", "B"]
 

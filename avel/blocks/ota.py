@@ -546,12 +546,9 @@ class Stack:
         width = gate.drawing.bbox().width()
         for side, members in (("left", left), ("right", right)):
             direction = 1 if side == "right" else -1
-            x = HALF_GAP / 2
-            placed = []
-            for index, member in enumerate(members):
-                start = x if direction > 0 else -x - width
-                placed.append(self.block.add(gate, tech.snap(start), base, flip=direction < 0, claims=claims))
-                x = x + width + compose.CLEARANCE + leavers(members, index) * compose.RISER_PITCH
+            starts, x = gate_run(width, members)
+            placed = [self.block.add(gate, tech.snap(start if direction > 0 else -start - width), base,
+                                     flip=direction < 0, claims=claims) for start in starts]
             plate = None
             if plates:
                 cell, nets = plates[0], plates[1 if side == "left" else 2]
@@ -650,12 +647,19 @@ def single_bands(singles, halves):
     return bands
 
 
+def gate_run(width, members):
+    """Distance from the axis to the inner edge of each gate of a row, and to one pitch past its last riser."""
+    x = HALF_GAP / 2
+    starts = []
+    for index in range(len(members)):
+        starts.append(x)
+        x = x + width + compose.CLEARANCE + leavers(members, index) * compose.RISER_PITCH
+    return starts, x
+
+
 def switch_reach(width, members):
     """Distance from the axis to the last riser of a row of switches, less one clearance."""
-    x = HALF_GAP / 2
-    for index in range(len(members)):
-        x = x + width + compose.CLEARANCE + leavers(members, index) * compose.RISER_PITCH
-    return x - compose.RISER_PITCH - compose.CLEARANCE
+    return gate_run(width, members)[1] - compose.RISER_PITCH - compose.CLEARANCE
 
 
 def riser_room(count):
@@ -788,9 +792,8 @@ def layout(name, sizes, half=False):
     stack.mirrored(plates["cc"], {"T": "OUTM", "C": "CMC"}, {"T": "OUTP", "C": "CMC"}, clearance=PLATE_CLEARANCE)
     cell, left, right = cascodes["pcas"]
     stack.mirrored(cell, left, right, claims={"B": "VDD"})
-    for part in ("vbp",):
-        for cell, nets in shared_rows[part]:
-            stack.centred(cell, nets, claims={"B": nets["B"]})
+    for cell, nets in shared_rows["vbp"]:
+        stack.centred(cell, nets, claims={"B": nets["B"]})
 
     # shared nets that no cell across the axis joins cross over the top
     for net in TRUNK_ORDER:

@@ -18,6 +18,7 @@ from pathlib import Path
 from avel import kit
 from avel.checks.mirror_check import CheckError, read_run, simulate
 from avel.tech import KitError
+from avel.views.symbol import SymbolError, logical_lines
 
 ROOT    = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -100,24 +101,14 @@ def crossing_named(name):
 
 # ---- netlist -----------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuit(text, name=CELL):
     """Ports and element lines of one .subckt of a netlist."""
     found, body, inside = [], [], False
-    for line in logical_lines(text):
+    try:
+        lines = logical_lines(text)
+    except SymbolError as error:
+        raise CrossingError(str(error))
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -29,11 +30,9 @@ def logical_lines(text):
     """Lines with their '+' continuations joined, comments dropped."""
     joined = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r"\s[;$]", raw.strip(), maxsplit=1)[0].rstrip()
         if not line or line.startswith("*"):
             continue
-        if " $" in line:
-            line = line[:line.index(" $")].rstrip()
         if line.startswith("+"):
             if not joined:
                 raise SymbolError("a continuation line '+' comes before any card")
