@@ -56,10 +56,10 @@ The findings and their state are listed below.
        with a ramp on the clocked CMFB within 0.73 dB at every corner (``tests/test_cmfb_ramp.py`` runs it at tt). The comparison first read the AC bench
        6.0 to 7.3 dB high, because the reset of CS loads each output like a resistor of one period over
        CS, so the AC bench now holds that load and CS is a 2 um unit (README section 4.5). On the
-       extracted OTA1 the ramp read the AC bench 3.9 to 4.8 dB high, because its replica of the CS plate
-       had no wiring, so the bench now takes the load from a copy of the cell. ``python -m
-       avel.checks.cmfb_ramp --netlist build/extracted/avel_ota1.spice`` at commit 8b50956 then agrees
-       within 0.44 dB at every corner, and the sign-off run at commit 48b5589 holds the output common
+       extracted OTA1 of commit 8769365 the ramp read the AC bench 3.9 to 4.8 dB high, because its
+       replica of the CS plate had no wiring, so the bench now takes the load from a copy of the cell.
+       ``python -m avel.checks.cmfb_ramp --netlist build/extracted/avel_ota1.spice`` at commit 8b50956
+       then agrees within 0.44 dB at every corner, and the sign-off run at commit 48b5589 holds the output common
        mode of ``ota1_ac`` within 4.6 mV of VDD/2.
    * - R5
      - major

@@ -500,9 +500,10 @@ the row.
 | supply current (uA)                      | 62.1      | 62.2      | 61.7      |
 | output common mode, ideal sense (mV)     | -3.1      | +1.2      | -4.6      |
 
-At ss_hot the 0.88 FS step that 30 mV of comparator offset adds settles to 0.0138 %. At the cold crossing
-(ss, -40 C, 1.62 V, input common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the
-worst device, a PMOS source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with
+On the schematic, in the same `make report-ota` run at commit 4820fbd, the 0.88 FS step that 30 mV of
+comparator offset adds settles to 0.0138 % at ss_hot, and at the cold crossing (ss, -40 C, 1.62 V, input
+common mode 0.81 V) the tail keeps 43 mV above its saturation voltage and the worst device, a PMOS
+source, 33 mV. The crossing runs of the extracted OTA1 meet both rows, with
 62.48 dB at worst, and leave the tail 39.5 mV (OTA1 at the crossing runs, sections 3 and 4). The settling
 errors are far below the row, because the closed-loop time constant is about 4 ns against 72 ns of
 settling, while the slew budget sets the tail.
@@ -650,8 +651,9 @@ sign-off run at commit 48b5589 read the figures below on the patched and unpatch
 The patch costs 1.6 to 2.2 dB, more than the 1.25 dB of margin at ss_hot, so the gain row catches it. It
 leaves the settling error within a factor of 1.25, so the settling row misses it, and that miss stays in
 `signoff/pending`, because the design is not weakened to catch a fault. With the replica of the CS plate
-that the AC bench used before commit 1789e26, the gain read 4.9 dB above the row at ss_hot and the gain
-row missed the patch too.
+that the AC bench used before commit 1789e26, the sign-off run on the layout of commit 8769365 read the
+unpatched gain 4.9 dB above the row at ss_hot (64.88 dB), the patched gain was still above it (62.68 dB),
+and the gain row missed the patch too.
 
 ## 5. Tools
 
