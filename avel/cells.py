@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from avel import sizing, tech
-from avel.blocks import ota
+from avel.blocks import comp, ladder, ota
 from avel.primitives.bootstrap import Part, bootstrap
 from avel.primitives.capunits import capunits
 from avel.draw import Drawing
@@ -107,6 +107,14 @@ def avel_ota2():
     return ota.layout("avel_ota2", ota.read_sizes(), half=True)
 
 
+def avel_ladder():
+    return ladder.layout("avel_ladder")
+
+
+def avel_comp():
+    return comp.layout("avel_comp", comp.read_sizes())
+
+
 CELLS = {
     "avel_fet_n": avel_fet_n,
     "avel_fet_p": avel_fet_p,
@@ -126,6 +134,8 @@ CELLS = {
 BLOCKS = {
     "avel_ota1": avel_ota1,
     "avel_ota2": avel_ota2,
+    "avel_ladder": avel_ladder,
+    "avel_comp": avel_comp,
 }
 
 BUILT = {**CELLS, **BLOCKS}
