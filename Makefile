@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives modulator bias
 
-.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells report-ota check-cmfb crossings lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views layouts check-rules check-voltages check-noise loop-report study-unitcap gmid study-ota ota-cells ladder-cell comp-cell report-ota check-cmfb crossings quant-crossings quant-loop lock test signoff gate png clean $(addprefix signoff-,$(CONFIGS))
 
 # ---- layouts, LEF and symbols ------------------------------------------------
 
@@ -57,6 +57,18 @@ study-ota:
 ota-cells:
 	$(PYTHON) -m avel.blocks.ota
 
+# ---- threshold ladder --------------------------------------------------------
+# the schematic follows the decoupling unit counts in avel/blocks/ladder.py
+
+ladder-cell:
+	$(PYTHON) -m avel.blocks.ladder
+
+# ---- comparator --------------------------------------------------------------
+# the schematic follows sizing/comp.toml
+
+comp-cell:
+	$(PYTHON) -m avel.blocks.comp
+
 report-ota:
 	$(PYTHON) -m avel.sizing.ota_report --out build/ota_report
 
@@ -71,6 +83,21 @@ check-cmfb:
 crossings:
 	rm -rf build/crossings
 	$(PYTHON) -m avel.sizing.crossings --out build/crossings --netlist $(or $(NETLIST),cells/avel_ota1.spice)
+
+# ---- quantizer at the crossings, outside CI ----------------------------------
+# COMP=, LADDER= and OTA2= run extracted netlists instead of the schematics
+
+quant-crossings:
+	rm -rf build/quant_crossings
+	$(PYTHON) -m avel.sizing.quant_crossings --out build/quant_crossings \
+	  --comp $(or $(COMP),cells/avel_comp.spice) --ladder $(or $(LADDER),cells/avel_ladder.spice) \
+	  --ota2 $(or $(OTA2),cells/avel_ota2.spice) --report build/quant_crossings/quant_crossings.rst
+
+# ---- measured thresholds in the loop model, outside CI -----------------------
+# reads the quant_thresholds logs of the modulator sign-off run
+
+quant-loop:
+	$(PYTHON) -m avel.sizing.quant_loop --out build/quant_loop/thresholds.rst
 
 # ---- specification -----------------------------------------------------------
 # the pending list is copied only once, since the project narrows its own copy
