@@ -48,9 +48,10 @@ right. The source buses are joined on met2 at both sides, and the tap rails run 
 extracted netlist of the CI run at commit 58a91df, D1 and D2 each carry 5.37 fF of wiring capacitance and
 G1 and G2 each carry 6.50 fF.
 
-OTA1 and OTA2 are the first blocks (section 4). `signoff/modulator.toml` signs both off in DRC, LVS,
-extraction and LEF, and judges their rows on the extracted netlists. The other blocks of the modulator and
-the bias generator are not built yet. Every part that is missing is a row of `signoff/pending`.
+OTA1 and OTA2 (section 4), the comparator and the threshold ladder (section 5) are the blocks built so
+far. `signoff/modulator.toml` signs all four off in DRC, LVS, extraction and LEF, and judges their rows on
+the extracted netlists. The other blocks of the modulator and the bias generator are not built yet. Every
+part that is missing is a row of `signoff/pending`.
 
 ### 2.1 Mirror ratio
 
@@ -655,7 +656,7 @@ that the AC bench used before commit 1789e26, the sign-off run on the layout of 
 unpatched gain 4.9 dB above the row at ss_hot (64.88 dB), the patched gain was still above it (62.68 dB),
 and the gain row missed the patch too.
 
-## 5. Tools
+## 6. Tools
 
 The project needs the tools below on `PATH`.
 
@@ -670,7 +671,7 @@ The project needs the tools below on `PATH`.
 | xschem      | reads the cell symbols                                   |
 | Python 3.11 | layout code, loop model and tests, with `klayout`, `numpy` and `optuna` |
 
-## 6. Build and sign-off
+## 7. Build and sign-off
 
 Two commands are run on a fresh machine:
 
@@ -702,6 +703,18 @@ ramp comparison at tt, and the tests of the other modules run them on small case
 | `make check-cmfb` | compares `ota1_ac` with the clocked ramp at every corner, fails past 1 dB   |
 | `make crossings`  | runs `ota1_ac`, `ota1_step` and the tail margin at the crossings; `NETLIST=` picks the extracted cell |
 
+The quantizer has the targets below (section 5). None of them runs in CI, and their modules are tested on
+small cases.
+
+| Target                 | Action                                                                |
+|------------------------|-----------------------------------------------------------------------|
+| `make comp-cell`       | writes `cells/avel_comp.spice` from `sizing/comp.toml`                |
+| `make ladder-cell`     | writes `cells/avel_ladder.spice` from the unit counts of the ladder   |
+| `make quant-loop`      | runs `avel.loop` on the thresholds of the last modulator sign-off run |
+| `make quant-crossings` | runs `comp_decision` and `quant_thresholds` at the two crossings; `COMP=`, `LADDER=` and `OTA2=` pick extracted netlists |
+
+`python -m avel.sizing.comp` prints the hand sizing of the comparator and writes `sizing/comp.toml`.
+
 `python -m avel.sizing.hand` prints the hand sizes and their budget, `python -m avel.model.ota_noise`
 prints the noise figures and the SINAD with and without the OTA noise, and `python -m avel.checks.wiring
 NETLIST NET ...` prints the wiring capacitance of nets in an extracted netlist.
@@ -716,7 +729,7 @@ prints the pending list.
 `make lock` copies the specification from the shared lock. It copies the limits files, and copies the
 pending list only when the project has none, because the project narrows its own copy.
 
-## 7. Repository
+## 8. Repository
 
 The repository is laid out as follows.
 
@@ -724,7 +737,7 @@ The repository is laid out as follows.
 |---------------------|------------------------------------------------------------------------------|
 | `avel/`             | Python package: `tech`, `draw`, `kit`, `cells` and `build` at the top        |
 | `avel/primitives/`  | fet, mirror, pair, tgate, bootstrap, capunits, resistor, guardring           |
-| `avel/blocks/`      | placement and routing by net (`compose`), the OTAs, later blocks             |
+| `avel/blocks/`      | placement and routing by net (`compose`), the OTAs, comparator and ladder    |
 | `avel/views/`       | LEF, symbol and picture writers                                              |
 | `avel/checks/`      | rule script, device-voltage check, report gate, mirror bench, wiring report  |
 | `avel/model/`       | loop model, decimator and spectrum, sampled noise                            |
