@@ -125,8 +125,10 @@ XIDEAL8 a8 b8 u23 u9  latchi p8 pb8 vdd 0 avel_comp
 * Every threshold is found by successive approximation on the target Y2.
 * The bank on OTA2 first decides at the nine points (2j - 8) * VDD/16, which
 * bracket each threshold between its neighbours' midpoints and must give a
-* clean thermometer code. Eight halvings per threshold follow, 0.88 mV at
-* 1.8 V. A threshold is the mean of the Y2 read at the latch instant on
+* clean thermometer code. The two end points lie at 9 * VDD/16 instead,
+* because OTA2 falls short of its target near full swing and a common-mode
+* error pushes the outer thresholds out. Eight halvings per threshold follow,
+* 0.88 mV at 1.8 V and 1.32 mV for the two outer thresholds. A threshold is the mean of the Y2 read at the latch instant on
 * either side of it. The ideal bank checks its brackets on the first two
 * runs and halves on the next eight, alongside. A bracket that fails leaves
 * error_lsb unprinted.
@@ -187,6 +189,12 @@ while finished = 0
   * targets
   if point < 9
     let y2_target = (2 * point - 8) * sixteenth
+    if point = 0
+      let y2_target = -9 * sixteenth
+    end
+    if point = 8
+      let y2_target = 9 * sixteenth
+    end
   else
     let y2_target = (low[searched] + high[searched]) / 2
   end
@@ -299,6 +307,7 @@ while finished = 0
 
   * bank on OTA2
   if point < 9
+    echo "bracket $&point: y2 $y2_text, outputs $q1 $q2 $q3 $q4 $q5 $q6 $q7 $q8"
     let index = 0
     while index < 8
       if index < point
