@@ -265,7 +265,11 @@ The findings and their state are listed below.
        loop bench, which pushes CI to about 100 minutes on 2 cores.
      - Every threshold is found by successive approximation, and the 40 mismatch runs search all eight
        comparators together.
-     - Open, steps 6 and 7 (run counts and CPU times in the bench logs, ``.ci/run`` within 60 minutes).
+     - Partly covered. ``quant_thresholds`` finds each threshold by successive approximation in 74
+       transients a corner (a warm-up and 73 decisions), and its ideal bank searches all eight comparators
+       together in ten decisions. With schematic comparators on the extracted OTA2 and ladder a corner took
+       413 to 519 CPU s, and the modulator sign-off run at commit bb727f1 took 53.5 CPU minutes. The 40
+       mismatch runs of the loop bench wait for step 7.
    * - U2
      - major
      - A common-mode difference of 30 mV between o2 and tap 16 moved the k = 7 threshold by 62 mV, and
@@ -276,7 +280,11 @@ The findings and their state are listed below.
      - Partly covered. ``ota1_step`` takes 0.73 FS, the larger of the loop's 0.7101 FS at OSR 32 and
        0.7295 FS at OSR 128 with every threshold 0.25 LSB towards zero (``loop.ota1_step_fs`` at commit
        40db8b2), and ``tests/test_ota1_step.py``
-       holds the deck to that figure. The comparator bank and ``tran`` wait for steps 6 and 8.
+       holds the deck to that figure. ``quant_thresholds`` runs on the extracted OTA2, ladder and
+       comparators and reads ``error_lsb`` 0.236, 0.189 and 0.210 at tt, ss_hot and ff_cold (``signoff
+       sim`` at commit 99f3965), with o2 29.0, 17.3 and 37.8 mV below tap 16. The thresholds spread, so
+       the loop's largest f2 step on them is 0.476 to 0.489 FS. ``o2_common_mode`` waits for ``tran``
+       (step 8).
    * - U3
      - major
      - ``bootstrap_ron_ratio`` measured the switch in series with a transmission gate that is itself
@@ -284,3 +292,67 @@ The findings and their state are listed below.
      - One boost network per side drives eight NMOS sampling switches, one to each bottom plate.
      - Open, step 6 (``bootstrap_ron_ratio`` on the new path at three corners and at the cold crossing,
        and the device-voltage check of the sampling network in operation).
+
+5. Review of the held-input comparator
+======================================
+
+The first comparator drove its pair gates from o2 and the taps directly. In ``quant_thresholds`` on the
+schematics its thresholds lay 0.25 to 0.49 LSB off, because the kick of eight comparators on o2 and of two
+on each tap did not balance, and more tap capacitance made it worse (README section 5.5). Section 4.1 of
+the plan was therefore changed so that each input reaches a held gate through a transmission gate, and
+one reviewer worked that change through with the kit models on ideal-source and modelled-OTA2 benches,
+without the project's results. The review ran on the first held-input sizes (one 3.5 um hold unit a gate
+and no capacitor to CLKD). The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - major
+     - The offset sigma at the outer thresholds was 12.3 mV over 20 samples at tt (6.9 mV at k = 1),
+       because only one device of each pair conducts there and the latch is referred through half the
+       gain. The offset bench at a zero threshold reports the smallest sigma.
+     - ``comp_offset`` also searches the k = 7 threshold of every sample and prints it beside the row's
+       figure.
+     - Covered. In the modulator sign-off run at commit bb727f1 the 40 samples at tt read a sigma of
+       9.43 mV at a zero threshold, which meets ``comparator_offset``, and 19.2 mV at k = 7. The loop
+       study of plan section 7.2 assumed 10 mV and has not been run again with 19.2 mV.
+   * - V2
+     - major
+     - With the o2 common mode 20 mV above tap 16, the k = 7 and k = 5 thresholds moved 42 mV at ss_hot
+       (0.21 LSB) and k = 3 moved 35 mV, not the outer thresholds alone.
+     - The plan's text is corrected in README section 5.1. ``o2_common_mode`` holds the common mode within
+       5 mV in ``tran``, and ``quant_thresholds`` prints the common mode of o2 against tap 16 at the latch
+       instants beside every threshold.
+     - Open, step 8 (``o2_common_mode`` in ``tran``). On the extracted cells o2 sits 29.0, 17.3 and
+       37.8 mV below tap 16 at tt, ss_hot and ff_cold, and the outer thresholds move out by 50 to 53 mV at
+       tt and ff_cold, leaving ``quant_thresholds`` 0.014 LSB of margin at tt (README section 5.4).
+   * - V3
+     - major
+     - The held gates put about 45 fF a comparator, 360 fF in all, on each OTA2 output while they track,
+       and the plan had no OTA2 load budget. Four hold units a gate (over 1 pF) left Y2 at 0.71 of its
+       target in ``quant_thresholds``.
+     - ``python -m avel.sizing.comp`` fails when the bank puts more than 500 fF on an o2 node (470 fF with
+       the committed sizes), and the bench finds each threshold on the Y2 read at the latch instant.
+     - Partly covered. The OTA2 settling in f1 with this load waits for the loop bench (step 7) and
+       ``conversion_agreement`` (step 8).
+   * - V4
+     - minor
+     - The held gate fell 0.25 to 0.43 V, not 0.17 V, and the decision at the cold crossing was 1.10 ns on
+       the schematic.
+     - A 2 um MIM capacitor from each held gate to CLKD lifts the gate as the tail falls.
+     - Covered. ``comp_decision`` on the extracted cell reads 0.955, 1.420 and 0.678 ns at tt, ss_hot and
+       ff_cold in the sign-off run at commit bb727f1. The crossings are in the quantizer crossing
+       report.
+   * - V5
+     - minor
+     - When CLK falls the PMOS switches close while the tail is still on, so tap 23 dips by 67 to 128 mV
+       and recovers within about 20 ns. Nothing samples the odd taps then.
+     - The text of README section 5.1 says what happens. No change to the circuit.
+     - Reviewed only. The taps are within 2.2 mV at the next latch edge in the review's bank.

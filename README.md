@@ -656,6 +656,188 @@ that the AC bench used before commit 1789e26, the sign-off run on the layout of 
 unpatched gain 4.9 dB above the row at ss_hot (64.88 dB), the patched gain was still above it (62.68 dB),
 and the gain row missed the patch too.
 
+## 5. Quantizer
+
+The nine-level quantizer is eight comparators `avel_comp` on the threshold ladder `avel_ladder`.
+Comparator i (1 to 8) takes o2p and o2m on its signal inputs and taps 16 + k and 16 - k on its reference
+inputs, with k = 2i - 9, so it fires when Y2 = o2p - o2m exceeds k * VDD/16. Tap 16 is VCM. Both cells
+are blocks of `signoff/modulator.toml`, and the rows `comp_decision`, `quant_thresholds` and
+`comparator_offset` are judged on their extracted netlists.
+
+### 5.1 Comparator
+
+`avel_comp` is a StrongARM latch with two NMOS input pairs, followed by two buffer inverters and an SR
+latch of NOR gates. Its ports are listed below.
+
+| Port       | Direction | Description                                                     |
+|------------|-----------|-----------------------------------------------------------------|
+| INP, INM   | input     | signal inputs, o2p and o2m                                      |
+| REFP, REFM | input     | reference inputs, taps 16 + k and 16 - k                        |
+| CLK        | input     | latch clock, evaluates while high and precharges while low      |
+| OUTP, OUTM | output    | OUTP is high when INP - INM > REFP - REFM, held while CLK is low |
+| VDD, VSS   | supply    |                                                                 |
+
+The four inputs do not drive the pair gates directly. Each input passes a transmission gate to its own
+gate node, which holds three 2 um MIM squares to VSS and one to CLKD, the clock after two inverters.
+While CLK is low the gates track their inputs. When CLK rises the transmission gates open first, and the
+tail and the precharge devices follow from CLKD, so the kick of each input device lands on its held gate
+instead of on o2 or on the taps. At a comparator's threshold the signal device and the reference device
+of each side sit at one voltage, with the same capacitors and the same tail, so both take the same kick
+and it cancels. The square to CLKD lifts each gate as the tail falls, which keeps the drive of the pairs
+at ss_hot. The cancellation holds only while the common mode of o2 equals tap 16. Where one device of a
+pair is nearly off (k = 3, 5 and 7), a common-mode difference moves the threshold by up to twice itself.
+When CLK falls, the PMOS switches close while the tail is still on, so the odd taps dip and recover
+within about 20 ns. CLK must therefore fall at least 50 ns before the next latch edge.
+
+`python -m avel.sizing.comp` writes the sizes to `sizing/comp.toml`. It takes the threshold mismatch
+coefficient of `nfet_01v8_lvt` from the kit (5.456 mV um) and picks the fewest pair fingers for an offset
+sigma of 7 mV from that term alone. It estimates the decision time at ss_hot from the latch gm and node
+capacitance in `sizing/gmid.toml`, and it checks that the held gates rise at ss_hot and that the eight
+comparators put at most 500 fF on each o2 node. The sizes are listed below.
+
+| Role              | Device        | W/L (um)  | Fingers or squares |
+|-------------------|---------------|-----------|--------------------|
+| input pair, a side (signal and reference) | nfet_01v8_lvt | 1/0.5 | 8 |
+| input switch      | nfet_01v8_lvt, pfet_01v8_lvt | 1/0.15, 1/0.35 | 1 each |
+| hold, a gate      | cap_mim_m3_1  | 2 x 2     | 3 to VSS, 1 to CLKD |
+| clock inverters   | nfet_01v8, pfet_01v8 | 1/0.15, 2/0.15 and 2 x 1.5/0.15, 2 x 3/0.15 | |
+| tail              | nfet_01v8     | 1/0.15    | 6                  |
+| latch             | nfet_01v8, pfet_01v8 | 2/0.15 | 1 each, end dummies |
+| precharge         | pfet_01v8     | 1/0.15    | 1 on each of LM, LP, DP, DM |
+| buffers           | nfet_01v8, pfet_01v8 | 1/0.15, 2/0.15 | 1 each |
+| SR latch          | nfet_01v8, pfet_01v8 | 1/0.15, 3/0.15 | 1 each |
+
+The layout is mirror-symmetric about its vertical axis. An extra 0.2 fF on DP or LM moves the threshold by
+several millivolts, so the crossings of DP and DM, LM and LP and the outputs are kept within 0.7 um of the
+axis. The hold squares form one common-centroid array of 16 squares in a ring of dummies on VSS.
+
+### 5.2 Ladder
+
+`avel_ladder` places the 32-bar resistor of `avel_res_ladder` from VSS (tap 0) to VDD (tap 32) beside one
+capacitor array of the 3.5 um unit. Each odd tap from 9 to 23 carries four units to VSS and VCM (tap 16)
+carries eight, 40 units in a 5 x 8 block inside a ring of 30 dummies on VSS. Its ports are T9, T11, T13,
+T15, T17, T19, T21, T23, VCM, VDD and VSS. The counts are two constants of `avel/blocks/ladder.py`, from
+which `make ladder-cell` writes the schematic and the build draws the layout. A DC run of the schematic at
+tt puts every tap within 0.21 mV of j * VDD/32 and draws 9.018 uA.
+
+### 5.3 Benches
+
+The quantizer benches are listed below. Each prints its figures as `name = number` and its run count and
+CPU time in its log.
+
+| Bench              | Circuit                                                             | Figures |
+|--------------------|---------------------------------------------------------------------|---------|
+| `comp_decision`    | one extracted `avel_comp`, references at VCM, 10 fF on each output, one latch edge of each sign after an edge of the other sign with 10 mV | `decision_pos_ns`, `decision_neg_ns`, `decision_ns` (the later output, the worse sign) |
+| `comp_offset`      | one extracted `avel_comp`, ideal sources, searches of 10 decisions each at a zero threshold and at k = 7 | `offset_mv` (the row), `outer_offset_mv` |
+| `quant_thresholds` | eight extracted `avel_comp` on the extracted `avel_ladder`, driven by the extracted `avel_ota2` in f1 through Cx with Cf2, Cy and Cyi as kit MIM units, and a second bank on a second ladder with an ideal source for each comparator | `threshold1_mv` to `threshold8_mv`, `error_lsb`, the same eight and `ideal_error_lsb` for the ideal bank, `source_difference_mv`, `o2_cm_mv`, `cmfb_settle_mv` |
+
+`quant_thresholds` runs twelve periods in reset first, so that OTA2's CMFB reaches its steady state, and
+starts every decision from the values it leaves. A decision is one transient of 84 ns: rst falls, the
+input steps 1 ns later, f1 runs for 76 ns and the comparators latch as it ends. The bank on OTA2 first
+decides at the nine points (2j - 8) * VDD/16, which must give a clean thermometer code, and then halves
+each threshold's interval eight times, 73 decisions in all. Each threshold is the mean of the Y2 read at
+the latch instant on either side of it. The ideal bank checks its brackets on the first two decisions
+and halves on the next eight, alongside. A bracket that fails leaves `error_lsb` unprinted, so the row
+fails. `tests/test_comp_benches.py` runs all three benches against models of known threshold (a
+comparator model with a 12.3 mV offset, banks whose worst threshold is comparator 1 or comparator 8, one
+0.26 LSB past the limit, and a model with its inputs swapped, which must leave the figure unprinted), and
+compares `comp_decision` with the hand estimate of `avel.sizing.comp` within 40 %.
+
+### 5.4 Figures
+
+The figures below come from the modulator sign-off run on the layouts of commit bb727f1, except the
+thresholds, which `signoff sim signoff/modulator.toml quant_thresholds` measured on the same extracted
+netlists with the bench of commit 99f3965, whose end brackets reach the outer thresholds. The sign-off run
+itself used the earlier bench, whose end brackets at 8/16 of VDD lay inside the outer thresholds, so that
+OTA2 never passed them and the row printed no figure.
+
+| Figure                                  | tt        | ss_hot    | ff_cold   |
+|-----------------------------------------|-----------|-----------|-----------|
+| decision, positive / negative (ns)      | 0.869 / 0.955 | 1.294 / 1.420 | 0.612 / 0.678 |
+| `comp_decision.decision_ns` (ns)        | 0.955     | 1.420     | 0.678     |
+| `quant_thresholds.error_lsb`            | 0.236     | 0.189     | 0.210     |
+| ideal-source `error_lsb`                | 0.018     | 0.014     | 0.029     |
+| o2 common mode against tap 16, worst (mV) | -29.0   | -17.3     | -37.8     |
+| largest in-circuit to ideal difference (mV) | 50.3  | 35.6      | 47.6      |
+
+The eight thresholds on Y2 are listed below in mV, in circuit and with an ideal source. The nominal values
+are +-1, 3, 5 and 7 times 112.5 mV at tt, 101.25 mV at ss_hot and 123.75 mV at ff_cold.
+
+| Corner  | Source  | 1      | 2      | 3      | 4      | 5     | 6     | 7     | 8     |
+|---------|---------|--------|--------|--------|--------|-------|-------|-------|-------|
+| tt      | circuit | -840.7 | -590.5 | -345.9 | -114.4 | 112.7 | 343.5 | 588.2 | 838.3 |
+| tt      | ideal   | -791.5 | -565.6 | -339.7 | -113.8 | 112.1 | 337.1 | 562.9 | 787.9 |
+| ss_hot  | circuit | -747.1 | -516.0 | -305.6 | -101.9 | 100.5 | 304.2 | 513.7 | 743.9 |
+| ss_hot  | ideal   | -711.5 | -508.2 | -304.9 | -101.6 | 100.1 | 302.6 | 505.9 | 708.4 |
+| ff_cold | circuit | -918.3 | -658.2 | -380.4 | -125.2 | 124.4 | 377.7 | 655.9 | 916.3 |
+| ff_cold | ideal   | -872.5 | -625.0 | -378.5 | -128.1 | 125.2 | 376.6 | 622.1 | 868.7 |
+
+With an ideal source every threshold lies within 0.03 LSB, so the held inputs leave little kick error on
+the taps. In circuit the outer thresholds move out by 50 to 53 mV at tt and ff_cold, 1.4 to 1.8 times the
+o2 common mode below tap 16. That common-mode error is OTA2's CMFB, which the binding row
+`o2_common_mode` must hold within 5 mV in `tran`, so the in-circuit margin of `quant_thresholds` (0.014 LSB
+at tt) rests on a figure that is not met yet. Every threshold moves away from zero, so the quantizer
+spreads rather than compresses.
+
+Over the 40 samples of `comp_offset` at tt, the offset at a zero threshold has a sigma of 9.43 mV
+(mean -2.28 mV, -24.1 to 14.1 mV), which meets the stretch row `comparator_offset`. At the outer threshold
+(k = 7) the same samples read a sigma of 19.2 mV (-61.6 to 29.1 mV), because only one device of each
+pair conducts there. The loop study of plan section 7.2 assumed 10 mV for every threshold. The extracted
+cell without mismatch reads -0.94 mV at a zero threshold and -2.19 mV at k = 7.
+
+The ladder draws 9.02 uA at tt on its schematic and extracted netlist, and the primitive's extracted
+figures are 7.1 uA at ss_hot and 11.7 uA at ff_cold. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
+and `avel_ladder` 4,252 um2 in the sign-off run, so the bank of eight and the ladder come to about 39,600 um2,
+against 5,300 um2 in the area budget of the plan.
+
+A `quant_thresholds` run is 74 transients (one warm-up of twelve periods and 73 decisions of 84 ns).
+With schematic comparators on the extracted OTA2 and ladder it took 413 to 519 CPU s a corner (5.6 to
+7.0 CPU s a decision). The modulator sign-off run at commit bb727f1 took 53.5 CPU minutes (15.7 wall minutes on 8
+cores), of which the three `quant_thresholds` runs are the largest part.
+
+### 5.5 Kick study
+
+Three circuits were tried before the held inputs, each with `quant_thresholds` on the schematics at
+tt, ss_hot and ff_cold (ss_hot and tt for the tail variant). The error ranges are listed below.
+
+| Comparator                                                        | error_lsb          |
+|-------------------------------------------------------------------|--------------------|
+| gates on o2 and the taps, pairs 4 x 1/0.5 um, one unit a tap       | 0.25 to 0.36       |
+| gates on o2 and the taps, pairs 8 x 1/0.5 um, one unit a tap       | 0.39 to 0.49       |
+| either pair size, two or four units a tap                         | brackets failed (over 0.5) |
+| gates on o2 and the taps, tail precharged to VDD, one unit a tap  | 0.25 to 0.47       |
+| held inputs, one 3.5 um unit a gate, four units a tap             | 0.05 to 0.10       |
+
+Eight signal devices kick each o2 node and two reference devices kick each tap, and the charge of each
+kick depends on the gate voltage and on the tail of its own comparator. No tap capacitance balanced the
+inner and the outer thresholds at once. With held inputs the ladder keeps its four units a tap, and the
+ideal-source thresholds agree within 0.04 LSB. Four hold units a gate made the decision faster but put
+over 1 pF on each o2 node, and OTA2 then reached 0.71 of its Y2 target, so the held gate keeps three small
+squares to VSS and one to CLKD.
+
+### 5.6 Thresholds in the loop
+
+`make quant-loop` (`python -m avel.sizing.quant_loop`) runs `avel.loop` with ideal OTAs, kT/C noise at
+the corner's temperature and the eight in-circuit thresholds of each corner. On the thresholds of 5.4 it
+gave the figures below, beside the ideal thresholds at the same supply.
+
+| Corner  | SINAD OSR 32 (dB) | SINAD OSR 128 (dB) | Largest f2 step (FS) | Ideal thresholds: SINAD 32 / 128 (dB), step (FS) |
+|---------|-------------------|--------------------|----------------------|-------------------------------------------------|
+| tt      | 67.82             | 85.65              | 0.476                | 67.95 / 85.60, 0.489                            |
+| ss_hot  | 67.80             | 84.38              | 0.489                | 67.81 / 84.40, 0.489                            |
+| ff_cold | 67.84             | 87.10              | 0.486                | 68.02 / 87.13, 0.497                            |
+
+The thresholds lie outside their nominal values, so the largest step stays below that of ideal thresholds
+and 0.24 to 0.25 FS below the 0.73 FS of `ota1_step`. With every threshold 0.25 LSB towards zero and kT/C
+noise the same study gives 0.7385 FS at OSR 128, above the 0.73 FS of the bench, which took the step
+without noise (0.7295 FS).
+
+### 5.7 Crossings
+
+`make quant-crossings` ran `comp_decision` and `quant_thresholds` on the extracted netlists of the
+sign-off run at the cold crossing (ss, -40 C, 1.62 V) and the hot crossing (ff, 85 C, 1.62 V). The report
+is `doc/quant_crossings.rst`.
+
 ## 6. Tools
 
 The project needs the tools below on `PATH`.
