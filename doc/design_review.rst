@@ -348,8 +348,8 @@ and no capacitor to CLKD). The findings and their state are listed below.
        the schematic.
      - A 2 um MIM capacitor from each held gate to CLKD lifts the gate as the tail falls.
      - Covered. ``comp_decision`` on the extracted cell reads 0.955, 1.420 and 0.678 ns at tt, ss_hot and
-       ff_cold in the sign-off run at commit bb727f1. The crossings are in the quantizer crossing
-       report.
+       ff_cold in the sign-off run at commit bb727f1. At the cold crossing it reads 1.676 ns, over the
+       row's 1.5 ns, and that miss is listed in README section 5.7 and the quantizer crossing report.
    * - V5
      - minor
      - When CLK falls the PMOS switches close while the tail is still on, so tap 23 dips by 67 to 128 mV

@@ -834,9 +834,23 @@ without noise (0.7295 FS).
 
 ### 5.7 Crossings
 
-`make quant-crossings` ran `comp_decision` and `quant_thresholds` on the extracted netlists of the
-sign-off run at the cold crossing (ss, -40 C, 1.62 V) and the hot crossing (ff, 85 C, 1.62 V). The report
-is `doc/quant_crossings.rst`.
+`make quant-crossings` ran `comp_decision` and `quant_thresholds` at the cold crossing (ss, -40 C,
+1.62 V) and the hot crossing (ff, 85 C, 1.62 V) on the extracted netlists that the modulator sign-off run
+made from the layouts of commit bb727f1, copied out of `build/` before the run, with the benches of commit
+99f3965. The report is `doc/quant_crossings.rst`, and its figures are listed below.
+
+| Figure                                    | ss_cold         | ff_hot_low      |
+|-------------------------------------------|-----------------|-----------------|
+| decision, positive / negative (ns)        | 1.404 / 1.676   | 0.921 / 0.992   |
+| `error_lsb` in circuit / ideal source     | 0.174 / 0.014   | 0.201 / 0.025   |
+| o2 common mode against tap 16, worst (mV) | -16.6           | -26.8           |
+| CPU of `quant_thresholds` (s)             | 654.6           | 630.2           |
+
+The comparator misses `comp_decision` at the cold crossing by 0.18 ns, on the negative sign. The
+extracted cell decides the negative sign 0.07 to 0.27 ns later than the positive one, while the schematic
+decides both alike, so the layout leaves a dynamic asymmetry between the two halves. The case is listed
+here and not mended. The row is met at the three corners of the specification, with 0.08 ns to spare at
+ss_hot. `quant_thresholds` is met at both crossings.
 
 ## 6. Tools
 
