@@ -303,14 +303,9 @@ def junctions(words):
 def instance_lines(prefix, spice, nets):
     """Device lines of a primitive's subcircuit, renamed under prefix and put on the block's nets."""
     lines = []
-    for line in spice.splitlines():
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-        nodes = [nets.get(word, word) for word in words[1:model]]
-        extra = junctions(words[model:]) if "fet" in words[model] else []
-        lines.append(" ".join([f"X{prefix}_{words[0][1:]}", *nodes, *words[model:], *extra]))
+    for name, nodes, rest in compose.device_words(spice, nets):
+        extra = junctions(rest) if "fet" in rest[0] else []
+        lines.append(" ".join([f"X{prefix}_{name[1:]}", *nodes, *rest, *extra]))
     return lines
 
 

@@ -284,6 +284,18 @@ def family(layout, cell):
     return list(found.values())
 
 
+def device_words(spice, nets):
+    """Each device line of a primitive's subcircuit as its name, its nodes on the block's nets, and the rest."""
+    found = []
+    for line in spice.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        found.append((words[0], [nets.get(word, word) for word in words[1:model]], words[model:]))
+    return found
+
+
 def pad_reach(metal):
     """How far a port's metal runs past the riser centre to cover the cut's pad."""
     if metal == "met2":

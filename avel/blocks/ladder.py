@@ -108,15 +108,7 @@ ARRAY_NETS  = {"DUM": "VSS"}
 
 def renamed(spice, nets):
     """Device lines of a primitive's subcircuit with its nodes on the block's nets."""
-    lines = []
-    for line in spice.splitlines():
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-        nodes = [nets.get(word, word) for word in words[1:model]]
-        lines.append(" ".join([words[0], *nodes, *words[model:]]))
-    return lines
+    return [" ".join([name, *nodes, *rest]) for name, nodes, rest in compose.device_words(spice, nets)]
 
 
 def netlist(name=NAME, per_tap=UNITS_PER_TAP, on_vcm=UNITS_ON_VCM):

@@ -266,13 +266,15 @@ def run_one(job):
     return key, figures, None, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def run_all(jobs, workers=WORKERS):
+def run_all(jobs, workers=WORKERS, runner=None):
+    """Every job through runner (run_one by default), on at most workers processes."""
+    runner = runner or run_one
     if not 1 <= workers <= WORKERS:
         raise CrossingError(f"workers must be 1 to {WORKERS}, not {workers}")
     if workers == 1:
-        return [run_one(job) for job in jobs]
+        return [runner(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
-        return list(pool.map(run_one, jobs))
+        return list(pool.map(runner, jobs))
 
 
 def jobs_for(corners, pdk_root, netlist, devices, out, benches=BENCHES):

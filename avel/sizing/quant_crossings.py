@@ -3,16 +3,15 @@
 # ==============================================================================
 
 import argparse
-import multiprocessing
 import os
 import resource
 import shlex
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from avel import kit
 from avel.checks.mirror_check import CheckError, read_figures, simulate
+from avel.sizing import crossings
 from avel.sizing.crossings import (ABORTED, CrossingError, committed, crossing_named, git, meets, shown,
                                    spec_limit, subcircuit)
 from avel.tech import KitError
@@ -224,12 +223,7 @@ def run_one(job):
 
 
 def run_all(jobs, workers=WORKERS):
-    if not 1 <= workers <= WORKERS:
-        raise CrossingError(f"workers must be 1 to {WORKERS}, not {workers}")
-    if workers == 1:
-        return [run_one(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
-        return list(pool.map(run_one, jobs))
+    return crossings.run_all(jobs, workers, run_one)
 
 
 def jobs_for(pdk_root, inputs, out):
