@@ -267,7 +267,7 @@ The findings and their state are listed below.
        comparators together.
      - Partly covered. ``quant_thresholds`` finds each threshold by successive approximation in 74
        transients a corner (a warm-up and 73 decisions), and its ideal bank searches all eight comparators
-       together in ten decisions. With schematic comparators on the extracted OTA2 and ladder a corner took
+       together in ten decisions. With a prototype schematic comparator on the extracted OTA2 and ladder a corner took
        413 to 519 CPU s, and the modulator sign-off run at commit bb727f1 took 53.5 CPU minutes. The 40
        mismatch runs of the loop bench wait for step 7.
    * - U2

@@ -717,8 +717,8 @@ axis. The hold squares form one common-centroid array of 16 squares in a ring of
 capacitor array of the 3.5 um unit. Each odd tap from 9 to 23 carries four units to VSS and VCM (tap 16)
 carries eight, 40 units in a 5 x 8 block inside a ring of 30 dummies on VSS. Its ports are T9, T11, T13,
 T15, T17, T19, T21, T23, VCM, VDD and VSS. The counts are two constants of `avel/blocks/ladder.py`, from
-which `make ladder-cell` writes the schematic and the build draws the layout. A DC run of the schematic at
-tt puts every tap within 0.21 mV of j * VDD/32 and draws 9.018 uA.
+which `make ladder-cell` writes the schematic and the build draws the layout. A DC run outside CI of the
+schematic of commit 5ba4fed at tt puts every tap within 0.21 mV of j * VDD/32 and draws 9.018 uA.
 
 ### 5.3 Benches
 
@@ -785,8 +785,9 @@ Over the 40 samples of `comp_offset` at tt, the offset at a zero threshold has a
 pair conducts there. The loop study of plan section 7.2 assumed 10 mV for every threshold. The extracted
 cell without mismatch reads -0.94 mV at a zero threshold and -2.19 mV at k = 7.
 
-The ladder draws 9.02 uA at tt on its schematic and extracted netlist, and the primitive's extracted
-figures are 7.1 uA at ss_hot and 11.7 uA at ff_cold. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
+The ladder draws 9.02 uA at tt on its schematic and on a scratch extraction of the same layout (DC runs
+outside CI at commit 5ba4fed), and the resistor primitive's extracted figures at ss_hot and ff_cold are
+those of section 2.4. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
 and `avel_ladder` 4,252 um2 in the sign-off run, so the bank of eight and the ladder come to about 39,600 um2,
 against 5,300 um2 in the area budget of the plan.
 
@@ -797,8 +798,10 @@ cores), of which the three `quant_thresholds` runs are the largest part.
 
 ### 5.5 Kick study
 
-Three circuits were tried before the held inputs, each with `quant_thresholds` on the schematics at
-tt, ss_hot and ff_cold (ss_hot and tt for the tail variant). The error ranges are listed below.
+Three circuits were tried before the held inputs, each with `quant_thresholds` on prototype schematics
+of the comparator, OTA2 and ladder at tt, ss_hot and ff_cold (ss_hot and tt for the tail variant). The
+prototypes and the bench versions of these runs outside CI are not committed. The error ranges are listed
+below.
 
 | Comparator                                                        | error_lsb          |
 |-------------------------------------------------------------------|--------------------|
