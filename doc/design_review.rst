@@ -321,8 +321,9 @@ and no capacitor to CLKD). The findings and their state are listed below.
      - ``comp_offset`` also searches the k = 7 threshold of every sample and prints it beside the row's
        figure.
      - Covered. In the modulator sign-off run at commit bb727f1 the 40 samples at tt read a sigma of
-       9.43 mV at a zero threshold, which meets ``comparator_offset``, and 19.2 mV at k = 7. The loop
-       study of plan section 7.2 assumed 10 mV and has not been run again with 19.2 mV.
+       9.43 mV at a zero threshold, where no comparator works, and 19.2 mV at k = 7, which misses
+       ``comparator_offset`` (``signoff/pending``). The loop study of plan section 7.2 assumed 10 mV and
+       has not been run again with 19.2 mV.
    * - V2
      - major
      - With the o2 common mode 20 mV above tap 16, the k = 7 and k = 5 thresholds moved 42 mV at ss_hot

@@ -687,7 +687,10 @@ and it cancels. The square to CLKD lifts each gate as the tail falls, which keep
 at ss_hot. The cancellation holds only while the common mode of o2 equals tap 16. Where one device of a
 pair is nearly off (k = 3, 5 and 7), a common-mode difference moves the threshold by up to twice itself.
 When CLK falls, the PMOS switches close while the tail is still on, so the odd taps dip and recover
-within about 20 ns. CLK must therefore fall at least 50 ns before the next latch edge.
+within about 20 ns. CLK must therefore fall at least 50 ns before the next latch edge. The decision
+times of section 5.4 hold for CLK edges of 0.2 ns at the pin. A slower edge slows the comparator's own
+clock inverters and lengthens the decision, so the clock generator must deliver that edge to all eight
+comparators.
 
 `python -m avel.sizing.comp` writes the sizes to `sizing/comp.toml`. It takes the threshold mismatch
 coefficient of `nfet_01v8_lvt` from the kit (5.456 mV um) and picks the fewest pair fingers for an offset
@@ -727,7 +730,7 @@ CPU time in its log.
 
 | Bench              | Circuit                                                             | Figures |
 |--------------------|---------------------------------------------------------------------|---------|
-| `comp_decision`    | one extracted `avel_comp`, references at VCM, 10 fF on each output, one latch edge of each sign after an edge of the other sign with 10 mV | `decision_pos_ns`, `decision_neg_ns`, `decision_ns` (the later output, the worse sign) |
+| `comp_decision`    | one extracted `avel_comp`, references at VCM, CLK from an ideal source with 0.2 ns edges, 10 fF on each output, one latch edge of each sign after an edge of the other sign with 10 mV | `decision_pos_ns`, `decision_neg_ns`, `decision_ns` (the later output, the worse sign) |
 | `comp_offset`      | one extracted `avel_comp`, ideal sources, searches of 10 decisions each at a zero threshold and at k = 7 | `offset_mv` (the row), `outer_offset_mv` |
 | `quant_thresholds` | eight extracted `avel_comp` on the extracted `avel_ladder`, driven by the extracted `avel_ota2` in f1 through Cx with Cf2, Cy and Cyi as kit MIM units, and a second bank on a second ladder with an ideal source for each comparator | `threshold1_mv` to `threshold8_mv`, `error_lsb`, the same eight and `ideal_error_lsb` for the ideal bank, `source_difference_mv`, `o2_cm_mv`, `cmfb_settle_mv` |
 
@@ -780,16 +783,21 @@ at tt) rests on a figure that is not met yet. Every threshold moves away from ze
 spreads rather than compresses.
 
 Over the 40 samples of `comp_offset` at tt, the offset at a zero threshold has a sigma of 9.43 mV
-(mean -2.28 mV, -24.1 to 14.1 mV), which meets the stretch row `comparator_offset`. At the outer threshold
-(k = 7) the same samples read a sigma of 19.2 mV (-61.6 to 29.1 mV), because only one device of each
-pair conducts there. The loop study of plan section 7.2 assumed 10 mV for every threshold. The extracted
-cell without mismatch reads -0.94 mV at a zero threshold and -2.19 mV at k = 7.
+(mean -2.28 mV, -24.1 to 14.1 mV). That figure meets the stretch row `comparator_offset`, but no
+comparator of the quantizer works at a zero threshold. At the outer threshold (k = 7), where comparators 1
+and 8 work, the same samples read a sigma of 19.2 mV (-61.6 to 29.1 mV), because only one device of each
+pair conducts there, so the comparators as used miss the row. The loop study of plan section 7.2 assumed
+10 mV for every threshold. The extracted cell without mismatch reads -0.94 mV at a zero threshold and
+-2.19 mV at k = 7.
 
 The ladder draws 9.02 uA at tt on its schematic and on a scratch extraction of the same layout (DC runs
 outside CI at commit 5ba4fed), and the resistor primitive's extracted figures at ss_hot and ff_cold are
 those of section 2.4. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
 and `avel_ladder` 4,252 um2 in the sign-off run, so the bank of eight and the ladder come to about 39,600 um2,
-against 5,300 um2 in the area budget of the plan.
+against 5,300 um2 in the area budget of the plan. With OTA1 and OTA2 (section 4.8) the built blocks come to
+63,841 um2, which already exceeds the 50,000 um2 of the stretch row `area_small` before the clock
+generator, the sampling network, the capacitor stages, the bias generator and the top-level wiring are
+added.
 
 A `quant_thresholds` run is 74 transients (one warm-up of twelve periods and 73 decisions of 84 ns).
 With schematic comparators on the extracted OTA2 and ladder it took 413 to 519 CPU s a corner (5.6 to
