@@ -795,7 +795,7 @@ outside CI at commit 5ba4fed), and the resistor primitive's extracted figures at
 those of section 2.4. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
 and `avel_ladder` 4,252 um2 in the sign-off run, so the bank of eight and the ladder come to about 39,600 um2,
 against 5,300 um2 in the area budget of the plan. With OTA1 and OTA2 (section 4.8) the built blocks come to
-63,841 um2, which already exceeds the 50,000 um2 of the stretch row `area_small` before the clock
+63,840 um2, which already exceeds the 50,000 um2 of the stretch row `area_small` before the clock
 generator, the sampling network, the capacitor stages, the bias generator and the top-level wiring are
 added.
 
