@@ -356,4 +356,5 @@ and no capacitor to CLKD). The findings and their state are listed below.
      - When CLK falls the PMOS switches close while the tail is still on, so tap 23 dips by 67 to 128 mV
        and recovers within about 20 ns. Nothing samples the odd taps then.
      - The text of README section 5.1 says what happens. No change to the circuit.
-     - Reviewed only. The taps are within 2.2 mV at the next latch edge in the review's bank.
+     - No project bench measures the dip. The review's bank, on the first held-input sizes, read the taps
+       within 2.2 mV at the next latch edge.

@@ -688,9 +688,9 @@ at ss_hot. The cancellation holds only while the common mode of o2 equals tap 16
 pair is nearly off (k = 3, 5 and 7), a common-mode difference moves the threshold by up to twice itself.
 When CLK falls, the PMOS switches close while the tail is still on, so the odd taps dip and recover
 within about 20 ns. CLK must therefore fall at least 50 ns before the next latch edge. The decision
-times of section 5.4 hold for CLK edges of 0.2 ns at the pin. A slower edge slows the comparator's own
-clock inverters and lengthens the decision, so the clock generator must deliver that edge to all eight
-comparators.
+times of section 5.4 hold for CLK edges that take 0.2 ns from rail to rail at the pin. A slower edge
+slows the comparator's own clock inverters and lengthens the decision, so the clock generator must
+deliver that edge to all eight comparators.
 
 `python -m avel.sizing.comp` writes the sizes to `sizing/comp.toml`. It takes the threshold mismatch
 coefficient of `nfet_01v8_lvt` from the kit (5.456 mV um) and picks the fewest pair fingers for an offset
@@ -730,7 +730,7 @@ CPU time in its log.
 
 | Bench              | Circuit                                                             | Figures |
 |--------------------|---------------------------------------------------------------------|---------|
-| `comp_decision`    | one extracted `avel_comp`, references at VCM, CLK from an ideal source with 0.2 ns edges, 10 fF on each output, one latch edge of each sign after an edge of the other sign with 10 mV | `decision_pos_ns`, `decision_neg_ns`, `decision_ns` (the later output, the worse sign) |
+| `comp_decision`    | one extracted `avel_comp`, references at VCM, CLK from an ideal source with 0.2 ns rail-to-rail edges, 10 fF on each output, one latch edge of each sign after an edge of the other sign with 10 mV | `decision_pos_ns`, `decision_neg_ns`, `decision_ns` (the later output, the worse sign) |
 | `comp_offset`      | one extracted `avel_comp`, ideal sources, searches of 10 decisions each at a zero threshold and at k = 7 | `offset_mv` (the row), `outer_offset_mv` |
 | `quant_thresholds` | eight extracted `avel_comp` on the extracted `avel_ladder`, driven by the extracted `avel_ota2` in f1 through Cx with Cf2, Cy and Cyi as kit MIM units, and a second bank on a second ladder with an ideal source for each comparator | `threshold1_mv` to `threshold8_mv`, `error_lsb`, the same eight and `ideal_error_lsb` for the ideal bank, `source_difference_mv`, `o2_cm_mv`, `cmfb_settle_mv` |
 
@@ -795,9 +795,9 @@ outside CI at commit 5ba4fed), and the resistor primitive's extracted figures at
 those of section 2.4. `avel_comp` takes 58.54 x 75.535 um (4,422 um2)
 and `avel_ladder` 4,252 um2 in the sign-off run, so the bank of eight and the ladder come to about 39,600 um2,
 against 5,300 um2 in the area budget of the plan. With OTA1 and OTA2 (section 4.8) the built blocks come to
-63,840 um2, which already exceeds the 50,000 um2 of the stretch row `area_small` before the clock
-generator, the sampling network, the capacitor stages, the bias generator and the top-level wiring are
-added.
+63,840 um2 (from the unrounded areas that the sign-off runs print), which already exceeds the 50,000 um2
+of the stretch row `area_small` before the clock generator, the sampling network, the capacitor stages,
+the bias generator and the top-level wiring are added.
 
 A `quant_thresholds` run is 74 transients (one warm-up of twelve periods and 73 decisions of 84 ns).
 With schematic comparators on the extracted OTA2 and ladder it took 413 to 519 CPU s a corner (5.6 to
